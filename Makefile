@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, simulate and sign off the bandpass biquad
+# ------------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
+
+.PHONY: all filter decoder check-decoder signoff pytest test readme clean
+
+# ------------------------------------------------------------------------------
+# Filter at typical
+# ------------------------------------------------------------------------------
+all: filter
+
+filter:
+	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt
+	@echo
+	@grep '^code ' $(AC_LOG)
+
+# ------------------------------------------------------------------------------
+# Decoder
+# ------------------------------------------------------------------------------
+decoder:
+	synth/build_decoder.sh
+
+# The committed netlist must be what its generator writes today
+check-decoder:
+	synth/build_decoder.sh build/decoder/decoder.spice
+	cmp cells/decoder.spice build/decoder/decoder.spice
+
+# ------------------------------------------------------------------------------
+# Sign-off and own tests
+# ------------------------------------------------------------------------------
+signoff: check-decoder
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: signoff pytest
+
+# ------------------------------------------------------------------------------
+# Datasheet table
+# ------------------------------------------------------------------------------
+# Copies the table of the last whole run into README.md
+readme:
+	$(PYTHON) doc/readme_table.py build/signoff/biquad/spec/table.md README.md
+
+clean:
+	rm -rf build
