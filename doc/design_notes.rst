@@ -1,0 +1,108 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+Design notes
+============
+
+Each failure met while the first cut was built is kept below with its cause
+and fix. Figures come from ngspice runs of the schematic at typical unless a
+corner is named. Those of sections 2 and 3 are from
+`signoff sim signoff/biquad.toml BENCH --corner CORNER` runs of 2026-12-24.
+
+1. Core
+-------
+
+1.1 Peak gain of +6 dB with a large MP
+   A first MP of W=600 L=1 gave 2 to 6 dB of peak gain over the codes. The
+   two-port of the core showed that MP's intrinsic gate-to-drain
+   transcapacitance (about 0.3 Cox W L) subtracts from C_b in the damping
+   term gm_f C_b, so a large MP removes damping. MP was cut to W=200 L=0.5,
+   later W=240 L=0.6, and the rest of C_a is an NMOS capacitor in the pocket
+   (gate on vdd, source, drain and body on a), which couples a only to vdd.
+
+1.2 MP in triode at code 5
+   With MF units of W=16 L=0.5 the single unit of code 5 needed VGS of 1.0 V,
+   which left MP at VSD 0.13 V, so Q fell to 0.6. The units were made W=24
+   L=0.35 and then W=18 L=0.35 (see 1.4), which gives MP about 0.12 V of
+   margin at code 5.
+
+1.3 Source switch degeneration
+   Switch units of W=12 L=0.15 gave gm_f R_on of 0.41 at code 5, which moved
+   f0 by about 16%. The unit was widened to W=36, for 0.11.
+
+1.4 f0 ratio after the wider switches
+   The degeneration had been providing part of the f0 spread. With wide
+   switches and W=24 units the ratio fell to 1.34. Narrower W=18 units keep
+   MF in stronger inversion and give 1.44.
+
+1.5 Slow band change
+   The second driver inverter's NMOS of W=0.84 has only vdd minus V(a) of
+   gate drive and took 2.6 ns to turn band 6 off. W=1.68 gives 1.3 ns.
+
+1.6 Gain loss with a matched copy bias
+   Once the output copy ran at MP's VSD, the peak gain fell to -1.37 dB,
+   because MP's output conductance damps the resonance against the large C_a.
+   The earlier figure had hidden this through excess copy current. MP and the
+   copy were made W=240 L=0.6 together, for -0.75 to -0.89 dB.
+
+2. Bias and output mirror
+-------------------------
+
+2.1 Reference node above vdd
+   The first bias stacked the ncasc diode over the nbias diode on iref. That
+   put the iref pin at 1.76 V at tt and 1.87 V at ss_cold, above the 1.62 V
+   supply, which no reference from vdd can deliver. iref now enters the nbias
+   diode alone, and ncasc comes from a 10 uA branch mirrored from the pcasc
+   diode into a long NMOS diode.
+
+2.2 Output DC error from the b sink's VDS
+   The new ncasc line first left 0.31 V across the sink under the b cascode,
+   against 0.67 V across the cancel sink, so MP carried less current than
+   the cancel sink took and 16 uA flowed out of the output. The ncasc diode
+   was lengthened to L=3, which sets about 0.52 V.
+
+2.3 Copy VSD
+   The first pcasc diode (W=4 L=2) set the copy's VSD to 0.60 V, for 9 to
+   20 uA of output DC current. A W=12 L=1 diode sets about 0.35 V, between
+   MP's VSD at codes 0 and 5, for -4.2 to +3.4 uA at tt.
+
+2.4 Start-up with bypass capacitors
+   30 pF on nbias with 4.6 pF on ncasc took 1.43 us to settle. 20 pF and
+   1.5 pF give 0.44 to 0.58 us over the corners with no loss of supply
+   rejection. A bypass device of L=25 had no model bin (the largest is
+   L=20), so the capacitors are split into W=30 L=12 units.
+
+2.5 Output wire to vss
+   The estimated output wire load was first taken to vss and cost about
+   0.5 dB of supply rejection. The output is routed over n-well, so its wire
+   load goes to vdd.
+
+3. Open after the first cut
+---------------------------
+
+3.1 Supply rejection
+   The psrr bench gives 29.2 dB at tt, 27.7 dB at ss_cold, 28.3 dB at ff_cold
+   and 31.3 dB at ss_hot, against 30 dB. The core block run at tt gives
+   46.7 fF from a, 44.3 fF from out and 10.5 fF from b to vss. The shares of a
+   and out nearly cancel, so b, weighted about 2, and the sinks of the
+   source stage and load are the largest remaining terms.
+
+3.2 MP at ss_hot, code 5
+   MP's VSD is 0.19 V at ss_hot, code 5. The peak gain there is 4.1 dB off,
+   Q is 1.25 and the output DC current is 16.5 uA. Either MP's VSG or MF1's
+   VGS must move by about 0.08 V.
+
+3.3 ncasc current source
+   The 10 uA PMOS source of the ncasc branch keeps only 0.04 V of margin at
+   tt and leaves saturation at ss_cold, where ncasc then sags. The b cascode
+   still works there, but the line is not well defined.
+
+4. Benches
+----------
+
+4.1 Stale and missing measures
+   A failed meas leaves no vector or an old one, and results of a loop are
+   lost when the next analysis opens a new plot. Per-code results are stored
+   in vectors of the const plot, set to zero before each code, and every
+   figure is printed only where its measure succeeded.

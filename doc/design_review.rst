@@ -1,0 +1,146 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+Design review
+=============
+
+The architecture was reviewed twice by reading and hand calculation, with no
+simulation, before the first circuit was written. Each finding below is kept
+with its failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Figures quoted here come from the schematic
+netlists of all blocks, in the runs named beside them.
+
+1. First review
+---------------
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code 0, tt: unselected MF gates over the pocket put 3 to 8 pF in C_ab,
+       f0 fell to 47 to 70 MHz and rose with the code.
+     - Blocks f0_top, f0_ratio, f0_monotonic
+     - Small MF units (W=18 L=0.35), CF most of C_ab, an unselected unit's
+       source tied to vdd so it is fully off.
+     - ac bench at every corner. Core block run prints C_ab at codes 0 and 5
+       (1.09 and 1.03 pF at tt).
+   * - 2
+     - Selected gate capacitance barely grows with width in moderate
+       inversion, ratio 1.01 to 1.26.
+     - Blocks f0_ratio
+     - Tuning by the gm_f ratio at fixed current.
+     - ac bench (f0_ratio 1.44 at tt, 1.39 at ff_cold). Core block run prints
+       gm_f (5.1 and 2.4 mS at tt).
+   * - 3
+     - C_b of 1.1 to 1.3 pF cut the ratio to 1.23 and f0 at ss_hot to 85 MHz.
+     - Blocks f0_ratio, f0_top
+     - Small units, switch gates never held at vss, C_b budgeted at 0.5 pF.
+     - Core block run prints C_b (0.33 pF at tt). ac bench.
+   * - 4
+     - Code 0: MF's harmonic referred to its own 42 uA gave 3.1 to 4.2% THD.
+     - Blocks thd_top
+     - MF current raised to 300 uA, harmonics budgeted at the output.
+     - thd bench, codes 0 and 5, every corner (2.94% worst, ff_cold).
+   * - 5
+     - Code 0, tt: the supply budget summed to 26.5 dB, and switch gates held
+       at vss put 178 fF from a and b to vss.
+     - Blocks supply_rejection
+     - Switch gates driven between vdd and a, ties to vdd, a source stage
+       identical to the output mirror, nodes a, b and CF over the pocket or
+       n-well.
+     - psrr bench at every corner, still open (27.7 to 31.3 dB). Core block
+       run prints each node's admittance to vss. The extracted run comes
+       with the core layout.
+   * - 6
+     - Startup deck: two biquads on one vdd read 2.84 mW.
+     - Blocks power
+     - Power from a 0 V sense source in the IP's own vdd branch, own iref for
+       the load and the source stage.
+     - startup bench, power_mw (1.85 mW at tt).
+   * - 7
+     - ss_cold: the copy's VSD differed from MP's, 15 to 20 uA into the next
+       section.
+     - Costs margin
+     - Copy cascoded, DC error held to 9 uA (see case 2 of the second
+       review).
+     - ac bench prints out_dc_ua, judged by the project row output_dc.
+   * - 8
+     - A 1% band about zero never closes after a 20 uA step, and a failed
+       measure kept its old value.
+     - Can block stability
+     - settle_ns measured about the final value, and no figure is printed
+       from a failed measure.
+     - step bench. The fault undamped_core (a patch that draws MP five times
+       too long) makes settle_ns fail at every corner.
+   * - 9
+     - ss_cold: VSG of MP is 1.25 to 1.3 V, V(a) 0.33 to 0.38 V.
+     - Costs margin
+     - Headroom table corrected, sinks on a and out left plain.
+     - startup bench prints VDS minus VDSAT of every biased analog device at
+       codes 0 and 5 at every corner (MOS capacitors, switches and logic
+       are left out). The crossing runs are not made yet.
+   * - 10
+     - A slip in a drawn block's schematic moves no simulated figure.
+     - Test coverage
+     - The two circuit faults go into blocks that stay schematic.
+     - Later work: the cancel-sink and bias-ratio faults come with the model.
+   * - 11
+     - iref at -20% lowers f0 by about 13%.
+     - Datasheet only
+     - No change. The datasheet states f0 against iref.
+     - Later work: a make target that sweeps iref.
+
+2. Second review
+----------------
+
+The cases of the second review that held for the plan are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code 0, tt: the overlaps of the sinks on a and out couple a supply
+       tone into nbias, and every sink turns it into current. The budget
+       counted only the signal nodes.
+     - Blocks supply_rejection
+     - About 20 pF of NMOS capacitance on nbias, 1.5 pF on ncasc, and the
+       copy cascode line bypassed to vdd. Start-up stays at 0.44 to 0.58 us.
+     - psrr and startup benches at every corner.
+   * - 2
+     - A copy cascode with its gate on a leaves the copy in triode at ss_cold,
+       and no row read the output's DC.
+     - Costs margin
+     - The cascode gate is the vdd-referenced pcasc line of the bias block.
+       The output DC current is printed and held to 9 uA.
+     - ac bench, project row output_dc. Still open at ss_hot, code 5
+       (16.5 uA), where MP nears triode.
+   * - 3
+     - The first switch inverter had its NMOS source at vss inside the p-well
+       tied to a, which forward-biases the junction.
+     - Costs current and supply rejection
+     - The first inverter's NMOS sits in the grounded substrate (body on
+       vss). Only devices whose terminals never go below a are in the pocket.
+     - Schematic body connections. The core layout and its LVS check the
+       well.
+   * - 4
+     - MP's headroom depends on opposite N and P shifts, which no locked
+       corner applies.
+     - Can block function
+     - Not made yet. The skewed corners at code 5 join the crossing runs.
+     - Listed open in signoff/pending (crossings).
