@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder signoff pytest test readme clean
+.PHONY: all filter decoder check-decoder signoff core-run pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -40,10 +40,15 @@ signoff: check-decoder
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Core block run at every corner: C_ab, C_a, C_b, gm and admittance to vss.
+# No row reads these figures, so the whole run leaves the bench out.
+core-run:
+	$(SIGNOFF) sim signoff/biquad.toml core
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pytest
+test: signoff core-run pytest
 
 # ------------------------------------------------------------------------------
 # Datasheet table
@@ -51,6 +56,10 @@ test: signoff pytest
 # Copies the table of the last whole run into README.md
 readme:
 	$(PYTHON) doc/readme_table.py build/signoff/biquad/spec/table.md README.md
+
+# Response of codes 0 to 5 at typical, needs matplotlib
+plot: filter
+	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, schematic" doc/response_tt.png
 
 clean:
 	rm -rf build

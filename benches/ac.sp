@@ -40,6 +40,7 @@ foreach code 0 1 2 3 4 5 6 7
   * Peak and half-power points
   ac dec 400 10meg 1g
   let mag = abs(i(vout))
+  wrdata response_code$code mag
   let slope = deriv(mag)
   let fpeak = 0
   let flow = 0

@@ -1,8 +1,11 @@
 * ------------------------------------------------------------------------------
 * fixture.spice  source stage, load and code pins for the benches
 * ------------------------------------------------------------------------------
-* The band code is the global parameter code. References ramp with vdd over
+* The band code is the global parameter code. Where next is 0 to 7, the code
+* pins move to it at time at, with 0.2 ns edges. References ramp with vdd over
 * the first microsecond where ramp=1, and are constant where ramp=0.
+
+.func code_bit(value, bit) {floor(value/pow(2, bit)) - 2*floor(value/pow(2, bit + 1))}
 
 * Source stage
 * An output mirror with its own bias, held at MP's current by a replica of MP
@@ -19,7 +22,7 @@ xout     gate out nbias pcasc vdd vss outmirror
 * The IP runs from vdd_ip, whose 0 V sense source stays in the deck. The load
 * is a second biquad at the same code. Its own output returns to a node held
 * 1.1 V below vdd, near its input level, so that it follows a supply tone.
-.subckt fixture in out load vdd vdd_ip vss ramp=0
+.subckt fixture in out load vdd vdd_ip vss ramp=0 next=-1 at=1
 iref_ip   vdd_ip iref_ip dc 20u pwl(0 {20u*(1 - ramp)} 1u 20u)
 xdut      in out iref_ip dut2 dut1 dut0 vdd_ip vss biquad
 xsource   in vdd vss source_stage ramp={ramp}
@@ -28,9 +31,10 @@ xload     load load_out iref_load dut2 dut1 dut0 vdd vss biquad
 vterm     vdd load_out 1.1
 
 * Code pins through 1 kOhm
-vcode2 pin2 vss {vdd*floor(code/4)}
-vcode1 pin1 vss {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode0 pin0 vss {vdd*(code - 2*floor(code/2))}
+.param final = {next < 0 ? code : next}
+vcode2 pin2 vss pwl(0 {vdd*code_bit(code, 2)} {at} {vdd*code_bit(code, 2)} {at + 0.2n} {vdd*code_bit(final, 2)})
+vcode1 pin1 vss pwl(0 {vdd*code_bit(code, 1)} {at} {vdd*code_bit(code, 1)} {at + 0.2n} {vdd*code_bit(final, 1)})
+vcode0 pin0 vss pwl(0 {vdd*code_bit(code, 0)} {at} {vdd*code_bit(code, 0)} {at + 0.2n} {vdd*code_bit(final, 0)})
 rcode2 pin2 dut2 1k
 rcode1 pin1 dut1 1k
 rcode0 pin0 dut0 1k

@@ -5,14 +5,14 @@ step: ring-down after a 20 uA input step, codes 0 and 5
 .include $ROOT/cells/biquad.spice
 .include $ROOT/benches/fixture.spice
 
-.param code=0
+.param code=0 next=-1 amplitude=20u
 
 * Supplies and fixture
 vsupply vdd    0      {vdd}
 vip     vdd    vdd_ip 0
-xfix    in     out    load vdd vdd_ip 0 fixture
+xfix    in     out    load vdd vdd_ip 0 fixture next={next} at=20n
 vout    out    load   0
-iin     0      in     pwl(0 0 10n 0 10.2n 20u)
+iin     0      in     pwl(0 0 10n 0 10.2n {amplitude})
 
 .control
 set num_threads=1
@@ -33,6 +33,23 @@ foreach code 0 5
     let settle_ns = (last - 10.1n)*1e9
     echo "settle_ns = $&settle_ns"
   end
+end
+
+* Band change from code 0 to code 5 at 20 ns with no input, settling to the
+* same 0.2 uA band about the new output current
+alterparam code = 0
+alterparam next = 5
+alterparam amplitude = 0
+reset
+tran 0.05n 400n 0 0.05n
+let tail = 0
+let last = 0
+meas tran tail avg i(vout) from=350n to=400n
+let error = abs(i(vout) - tail)
+meas tran last when error=0.2u fall=last
+if last > 0
+  let code_settle_ns = (last - 20.1n)*1e9
+  echo "code_settle_ns = $&code_settle_ns"
 end
 .endc
 .end

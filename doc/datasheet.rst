@@ -52,6 +52,11 @@ Code   Selected     Band
 6, 7   MF1          lowest
 =====  ===========  ============
 
+A band change is a mode change. The step bench moves the code pins from 0 to 5
+through 1 kOhm with 0.2 ns edges and no input, and the output settles to
+within 0.2 uA of its new value 41.7 ns after the edge (tt, schematic, step
+bench of 2026-12-24).
+
 3. Devices
 ----------
 
