@@ -78,7 +78,9 @@ The per-code response at typical is printed by `make` and drawn below by
 
 The core block run
 (`signoff sim signoff/biquad.toml core --corner tt`, schematic, 2026-12-24)
-compares the plan's small-signal budget with the transistors, as follows.
+compares the plan's small-signal budget with the transistors, as follows. The
+last three lines come from the psrr, thd and mismatch benches of the same
+whole run as the table above.
 
 | Quantity              | Plan budget   | Core block run, tt | Where it stands                          |
 |-----------------------|---------------|--------------------|------------------------------------------|
@@ -92,6 +94,9 @@ compares the plan's small-signal budget with the transistors, as follows.
 | a to vss at f0        | within 35 fF, | 46.7 fF, 26 uS     | mostly the sink on a                     |
 | out to vss at f0      | weighted sum  | 44.3 fF, 27 uS     | cancels most of a's share                |
 | b to vss at f0        | of all nodes  | 10.5 fF, 6 uS      | weighted about 2, the largest share      |
+| Supply rejection      | 31 dB         | 29.2 dB (psrr)     | open, see signoff/pending                |
+| THD, code 0           | 2.5%          | 2.70% (thd)        | within the 3% limit                      |
+| f0 sigma over mean    | 0.6%          | 1.49% (mismatch)   | within the 2% limit                      |
 
 ## 4. Using the project
 
