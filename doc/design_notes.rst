@@ -7,7 +7,8 @@ Design notes
 
 Each failure met while the first cut was built is kept below with its cause
 and fix. Figures come from ngspice runs of the schematic at typical unless a
-corner is named. Those of sections 2 and 3 are from
+corner is named. Those of section 1 come from prototype decks of the core,
+which are not kept. Those of sections 2 and 3 are from
 `signoff sim signoff/biquad.toml BENCH --corner CORNER` runs of 2026-12-24.
 
 1. Core
