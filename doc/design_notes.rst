@@ -8,8 +8,9 @@ Design notes
 Each failure met while the first cut was built is kept below with its cause
 and fix. Figures come from ngspice runs of the schematic at typical unless a
 corner is named. Those of section 1 come from prototype decks of the core,
-which are not kept. Those of sections 2 and 3 are from
-`signoff sim signoff/biquad.toml BENCH --corner CORNER` runs of 2026-12-24.
+which are not kept. Those of sections 2 and 3 are from `signoff sim` runs
+of 2026-12-24, of the project's benches and of an operating-point probe deck
+that is not kept.
 
 1. Core
 -------
