@@ -17,8 +17,21 @@ iin     0      in     pwl(0 0 10n 0 10.2n {amplitude})
 .control
 set num_threads=1
 
-foreach code 0 5
-  alterparam code = $code
+* Runs: input step at code 0, input step at code 5, and (run 8) a band change
+* from code 0 to code 5 at 20 ns with no input. The control language compares
+* numbers only, so the band change has a number of its own.
+foreach run 0 5 8
+  if $run = 8
+    alterparam code = 0
+    alterparam next = 5
+    alterparam amplitude = 0
+    set figure = code_settle_ns
+    set start = 20.1n
+  else
+    alterparam code = $run
+    set figure = settle_ns
+    set start = 10.1n
+  end
   reset
   tran 0.05n 400n 0 0.05n
 
@@ -30,26 +43,9 @@ foreach code 0 5
   let error = abs(i(vout) - tail)
   meas tran last when error=0.2u fall=last
   if last > 0
-    let settle_ns = (last - 10.1n)*1e9
-    echo "settle_ns = $&settle_ns"
+    let settle = (last - $start)*1e9
+    echo "$figure = $&settle"
   end
-end
-
-* Band change from code 0 to code 5 at 20 ns with no input, settling to the
-* same 0.2 uA band about the new output current
-alterparam code = 0
-alterparam next = 5
-alterparam amplitude = 0
-reset
-tran 0.05n 400n 0 0.05n
-let tail = 0
-let last = 0
-meas tran tail avg i(vout) from=350n to=400n
-let error = abs(i(vout) - tail)
-meas tran last when error=0.2u fall=last
-if last > 0
-  let code_settle_ns = (last - 20.1n)*1e9
-  echo "code_settle_ns = $&code_settle_ns"
 end
 .endc
 .end
