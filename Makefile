@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder signoff core-run pytest test readme plot clean
+.PHONY: all filter decoder check-decoder signoff core-run margins crossings pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -44,6 +44,15 @@ signoff: check-decoder
 # No row reads these figures, so the whole run leaves the bench out.
 core-run:
 	$(SIGNOFF) sim signoff/biquad.toml core
+
+# Saturation margins at every corner and crossing, on the schematic because the
+# bench probes devices by name
+margins:
+	$(SIGNOFF) sim benches/crossings.toml margins --schematic
+
+# Every bench once at each crossing, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) doc/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

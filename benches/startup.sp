@@ -8,7 +8,6 @@ startup: supply and reference ramp, then idle power
 .param code=0
 
 * Supplies and fixture
-* The DC values serve the operating-point printout after the transient.
 vsupply vdd    0      dc {vdd} pwl(0 0 1u {vdd})
 vip     vdd    vdd_ip 0
 xfix    in     out    load vdd vdd_ip 0 fixture ramp=1
@@ -35,24 +34,6 @@ if last > 0
 else
   if worst < band
     echo "startup_us = 0"
-  end
-end
-
-* Saturation margin, VDS - VDSAT, of the IP's analog devices at full supply.
-* The kit's PMOS reports both as source-to-drain values. An unselected MF unit
-* sits at VDS = 0 and shows a negative margin.
-foreach code 0 5
-  alterparam code = $code
-  reset
-  op
-  echo "operating point, code $code"
-  foreach device xbias.xnb xbias.xps xbias.xnd xcore.xsa xcore.xsb xcore.xsbc xcore.xmf1a xcore.xmf6a xcore.xmf6f xout.xcs
-    let margin = @m.xfix.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xfix.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-    echo "  margin $device $&margin V"
-  end
-  foreach device xbias.xpd xbias.xns xcore.xmp xout.xcp xout.xcc
-    let margin = @m.xfix.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xfix.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
-    echo "  margin $device $&margin V"
   end
 end
 .endc

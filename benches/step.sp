@@ -46,6 +46,16 @@ foreach run 0 5 8
     let settle = (last - $start)*1e9
     echo "$figure = $&settle"
   end
+
+  * Largest excursion that the band change sends into the next section
+  if $run = 8
+    let peak = 0
+    meas tran peak max error from=$start to=400n
+    if peak > 0
+      let code_peak_ua = peak*1e6
+      echo "code_peak_ua = $&code_peak_ua"
+    end
+  end
 end
 .endc
 .end

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# crossings.py  run the benches at the crossings, write doc/crossings.rst
+# ------------------------------------------------------------------------------
+"""Run every bench once at each crossing corner and record signoff's tables.
+
+Each corner gets its own `signoff sim` run and folder. The saturation margins
+probe devices by name, so they run on the schematic at every corner, the
+locked ones too. The tables are signoff's own (spec/table.md), copied into
+reStructuredText with no figure changed.
+"""
+
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+LIMITS = "signoff/biquad.limits.toml"
+BENCHES = ["ac", "thd", "psrr", "step", "startup"]
+MARGIN_BENCH = "margins"
+OUT = Path("build/crossings")
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+
+def corners_of(path: Path) -> list[dict]:
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("corner", [])
+
+
+def describe(corner: dict) -> str:
+    passives = corner.get("cap", "nominal")
+    return (f"{corner['process']}, {corner['vdd']:.2f} V, {corner['temp']} C, "
+            f"passives {passives}")
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+
+def read_table(text: str) -> list[list[str]]:
+    """Rows of a signoff results table, header first, separator dropped."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("| Row |"):
+        raise ValueError("not a signoff results table")
+    rows = []
+    for line in lines:
+        if not (line.startswith("|") and line.endswith("|")):
+            raise ValueError(f"unreadable table line: {line}")
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if set("".join(cells)) <= set("-: "):
+            continue
+        if rows and len(cells) != len(rows[0]):
+            raise ValueError(f"table line with {len(cells)} cells: {line}")
+        rows.append(cells)
+    if len(rows) < 2:
+        raise ValueError("results table has no rows")
+    return rows
+
+
+def list_table(rows: list[list[str]], keep: list[str]) -> str:
+    header = rows[0]
+    missing = [name for name in keep if name not in header]
+    if missing:
+        raise ValueError(f"results table lacks columns {missing}")
+    columns = [header.index(name) for name in keep]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        for position, column in enumerate(columns):
+            lead = "   * - " if position == 0 else "     - "
+            out.append(f"{lead}{row[column]}")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+
+def simulate(benches: list[str], corner: str, folder: Path, schematic: bool) -> tuple[str, str]:
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1",
+               "--out", str(folder)]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    table = ROOT / folder / "spec" / "table.md"
+    if result.returncode != 0 or not table.is_file():
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        return "", f"the run failed (exit {result.returncode}): " + " ".join(tail)
+    return table.read_text(), ""
+
+
+def section(title: str, text: str, error: str, keep: list[str]) -> tuple[str, bool]:
+    """The corner's part of the record, and whether it holds a table."""
+    out = f"{title}\n{'~' * len(title)}\n\n"
+    if error:
+        return out + f"No table: {error}\n", False
+    try:
+        return out + list_table(read_table(text), keep), True
+    except ValueError as problem:
+        return out + f"No table: {problem}\n", False
+
+
+def main() -> int:
+    crossings = corners_of(ROOT / CONFIG)
+    locked = corners_of(ROOT / LIMITS)
+    if not crossings or not locked:
+        print("crossings: no corners found", file=sys.stderr)
+        return 1
+    jobs = int(os.environ.get("JOBS", "4"))
+
+    jobs_list = [(BENCHES, corner["name"], OUT / corner["name"], False) for corner in crossings]
+    jobs_list += [([MARGIN_BENCH], corner["name"], OUT / f"margins_{corner['name']}", True)
+                  for corner in locked + crossings]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda job: simulate(*job), jobs_list))
+
+    keep = ["Row", "Limit", "Worst", "Unit", "Status"]
+    today = datetime.date.today().isoformat()
+    text = [
+        ".. " + "-" * 78,
+        ".. crossings.rst  bench results at the crossing corners",
+        ".. " + "-" * 78,
+        ".. Generated by doc/crossings.py (make crossings), do not edit.",
+        "",
+        "Crossing runs",
+        "=============",
+        "",
+        f"The benches below were run once at each crossing on {today} by",
+        "`make crossings`, with the configuration benches/crossings.toml (the",
+        "sign-off configuration with the crossing corners added). Each table is",
+        "signoff's own for that corner, failures included. Rows that the",
+        "specification states at typical alone (power, function_typical) are shown",
+        "at every crossing for information. The netlist (schematic or extracted",
+        "core) is named in each Status cell.",
+        "",
+        "1. Benches at the crossings",
+        "---------------------------",
+        "",
+    ]
+    failed = False
+    for index, corner in enumerate(crossings):
+        part, good = section(f"1.{index + 1} {corner['name']} ({describe(corner)})",
+                             *results[index], keep)
+        text.append(part)
+        failed |= not good
+
+    text += [
+        "2. Saturation margins",
+        "---------------------",
+        "",
+        "VDS minus VDSAT of every biased analog device of the IP (the margins",
+        "bench, codes 0 and 5, on the schematic because it probes devices by",
+        "name), at the locked corners and the crossings.",
+        "",
+    ]
+    offset = len(crossings)
+    for index, corner in enumerate(locked + crossings):
+        part, good = section(f"2.{index + 1} {corner['name']} ({describe(corner)})",
+                             *results[offset + index], keep)
+        text.append(part)
+        failed |= not good
+
+    (ROOT / "doc" / "crossings.rst").write_text("\n".join(text).rstrip() + "\n")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
