@@ -7,6 +7,10 @@ core block run
 * then a and b are held at that point through 1 mOhm. The two-port is read at
 * 150 MHz, and the vss admittances at the f0 computed from it.
 
+* c_trans is the two-port's transcapacitance c12 - c21, MP's together with the
+* selected MF's. It is read from the two-port rather than from MP's own
+* capacitances, because an extracted core has its devices renumbered.
+
 .param sel1v=0 sel2v=0 sel3v=0 sel4v=0 sel5v=0 sel6v=0
 .param va_hold=0.68 vb_hold=1.4 r_hold=1e12
 .param ac_a=0 ac_b=0 ac_vss=0
@@ -82,8 +86,6 @@ foreach code 0 5
     set va_op = "$&tmp"
     let tmp = v(b)
     set vb_op = "$&tmp"
-    let tmp = @m.xcore.xmp.msky130_fd_pr__pfet_01v8[cgd] - @m.xcore.xmp.msky130_fd_pr__pfet_01v8[cdg]
-    set c_m = "$&tmp"
   end
 
   * two-port with a and b held, a driven
@@ -168,6 +170,8 @@ foreach code 0 5
       set gm_p_ms = "$&tmp"
       let tmp = gm_f*1e3
       set gm_f_ms = "$&tmp"
+      let tmp = (c12 - c21)*1e15
+      set c_trans_ff = "$&tmp"
     end
   end
 
@@ -210,8 +214,7 @@ foreach code 0 5
     echo "c_a_code{$code}_ff = $c_a_ff"
     echo "gm_p_code{$code}_ms = $gm_p_ms"
     echo "gm_f_code{$code}_ms = $gm_f_ms"
-    let tmp = $c_m*1e15
-    echo "c_m_code{$code}_ff = $&tmp"
+    echo "c_trans_code{$code}_ff = $c_trans_ff"
     echo "y_vss_a_code{$code}_ff = $y_a"
     echo "g_vss_a_code{$code}_us = $g_a"
     echo "y_vss_b_code{$code}_ff = $y_b"

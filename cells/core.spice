@@ -70,13 +70,4 @@ xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=60   l=1    ad=17.4  as=17.4
 * couples b to vss
 xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.04  as=3.04  pd=21.58  ps=21.58
 
-* ------------------------------------------------------------------------------
-* Wire load
-* ------------------------------------------------------------------------------
-* Estimated wire load, to drop when the block is drawn. Nodes a, b and CF are
-* routed over the pocket or the n-well only, so their wiring couples to a or vdd.
-cwire_a   a  vdd  20f
-cwire_b   b  vdd  15f
-cwire_ab  b  a    10f
-
 .ends core
