@@ -4,15 +4,16 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder signoff core-run pytest test readme plot clean
+.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
 # ------------------------------------------------------------------------------
-all: filter
+all: layout filter
 
 filter:
 	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt
@@ -31,9 +32,19 @@ check-decoder:
 	cmp cells/decoder.spice build/decoder/decoder.spice
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# Needs a Python with the klayout module, $PYTHON_EXE where it is set
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout_core.png
+
+# ------------------------------------------------------------------------------
 # Sign-off and own tests
 # ------------------------------------------------------------------------------
-signoff: check-decoder
+signoff: check-decoder layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

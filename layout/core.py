@@ -1,0 +1,730 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# core.py  core, switch bank and CF drawn with klayout.db
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Device sizes (um)
+# ------------------------------------------------------------------------------
+# Fingers may be split differently from the schematic, because LVS merges
+# parallel devices. Every finger count marked even must stay even, so that a
+# unit starts and ends on its shared column.
+
+MF_W          = 18           # MF unit
+MF_L          = 0.35
+MF_UNITS      = [1, 2, 3, 4, 5, 6]   # units of MF1 to MF6
+MF_FINGERS    = 2            # fingers of one unit, even
+MF_DUMMIES    = 1            # dummy fingers at each end
+
+SW_W          = 36           # source switch unit
+SW_L          = 0.15
+SW_UNITS      = [1, 2, 3, 4, 5, 6]   # units of switch 1 to 6
+SW_FINGERS    = 4            # fingers of one unit, even
+
+I1N_W         = 0.42         # first driver inverter
+I1P_W         = 0.84
+I2N_W         = 1.68         # second driver inverter
+I2P_W         = 1.68
+TIE_W         = 1.0
+DRIVER_L      = 0.15
+
+CA_W          = 55           # C_a gate capacitor
+CA_L          = 5
+CA_COUNT      = 4
+CA_FINGERS    = 4            # fingers of one capacitor
+
+MP_W          = 240
+MP_L          = 0.6
+MP_FINGERS    = 24           # even
+MP_DUMMIES    = 1            # dummy fingers at each end
+
+SINK_W        = 60           # a-sink and b-sink, each
+SINK_L        = 1
+SINK_FINGERS  = 6            # even
+CASC_W        = 10.5
+CASC_L        = 0.15
+CASC_FINGERS  = 2            # even
+
+CF_SIDE       = 19.1
+
+# ------------------------------------------------------------------------------
+# Drawing rules (um)
+# ------------------------------------------------------------------------------
+
+GRID          = 0.005
+SD            = 0.29         # contacted source or drain between gates
+BUS_GAP       = 0.2          # diffusion to gate bus
+BUS_H         = 0.33         # gate bus poly
+ENDCAP        = 0.13         # poly past diffusion
+POLY_SPACE    = 0.21
+CUT           = 0.17         # licon and mcon
+LICON_PITCH   = 0.34
+MCON_PITCH    = 0.36
+STRIP         = 0.26         # m1 over a source or drain
+TRACK         = 0.3          # m2 track
+TRACK_PITCH   = 0.46
+TAP           = 0.41         # tap strip
+TAP_INSET     = 0.12         # tap enclosure of licon
+NW_OUT        = 0.5          # ring n-well outside the deep n-well
+NW_IN         = 1.5          # ring n-well inside the deep n-well
+EDGE          = 2.4          # deep n-well edge to pocket devices
+IMPLANT       = 0.125        # implant enclosure of diffusion and tap
+CELL_PITCH    = 2.9          # driver cells
+STACK_GAP     = BUS_GAP + BUS_H + POLY_SPACE + ENDCAP + 0.05   # driver device under a gate pad
+SEL_GAP       = 0.9          # first-stage NMOS to PMOS, holds the sel pad
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+}
+TEXT_PURPOSE = 5
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+# Diffusion and taps are kept by kind, so that implants and wells can be
+# derived at the end.
+
+KINDS = ["ndiff", "pdiff", "ntap", "ptap"]
+shapes = {name: db.Region() for name in list(LAYERS) + KINDS}
+labels = []
+
+
+def nm(value):
+    return int(round(value / GRID)) * int(round(GRID * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    shapes[layer].insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def hbar(layer, x1, x2, yc, height):
+    box(layer, x1, yc - height / 2, x2, yc + height / 2)
+
+
+def vbar(layer, xc, y1, y2, width):
+    box(layer, xc - width / 2, y1, xc + width / 2, y2)
+
+
+def square(layer, xc, yc, side):
+    x1, y1 = nm(xc - side / 2), nm(yc - side / 2)
+    shapes[layer].insert(db.Box(x1, y1, x1 + nm(side), y1 + nm(side)))
+
+
+def fit(start, stop, size, pitch):
+    """Centres of as many cuts as fit between start and stop."""
+    count = max(1, int(math.floor((stop - start - size) / pitch + 1e-6)) + 1)
+    first = round(((start + stop) / 2 - (count - 1) * pitch / 2) / GRID) * GRID
+    return [first + i * pitch for i in range(count)]
+
+
+def cuts(layer, x1, y1, x2, y2, size=CUT, pitch=None):
+    pitch = pitch or (LICON_PITCH if layer == "licon" else MCON_PITCH)
+    for x in fit(x1, x2, size, pitch):
+        for y in fit(y1, y2, size, pitch):
+            square(layer, x, y, size)
+
+
+def label(layer, text, x, y):
+    labels.append((layer, text, x, y))
+
+
+# ------------------------------------------------------------------------------
+# Vias
+# ------------------------------------------------------------------------------
+# Each pad is long in one direction ("h" or "v") for the one-sided enclosure.
+
+def pad(layer, x, y, short, long, direction):
+    if direction == "h":
+        box(layer, x - long / 2, y - short / 2, x + long / 2, y + short / 2)
+    else:
+        box(layer, x - short / 2, y - long / 2, x + short / 2, y + long / 2)
+
+
+def via1(x, y, lower="v", upper="h"):
+    square("via1", x, y, 0.15)
+    pad("m1", x, y, 0.26, 0.36, lower)
+    pad("m2", x, y, 0.26, 0.36, upper)
+
+
+def via2(x, y, lower="h"):
+    square("via2", x, y, 0.2)
+    pad("m2", x, y, 0.28, 0.38, lower)
+    square("m3", x, y, 0.5)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.2)
+    square("m3", x, y, 0.5)
+    square("m4", x, y, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Device forms
+# ------------------------------------------------------------------------------
+
+class Device:
+    """A row of vertical gate fingers on one diffusion."""
+
+    def __init__(self, x, y, w, l, columns, gates):
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.columns, self.gates = columns, gates
+        self.pitch = l + SD
+        self.width = len(gates) * l + (len(gates) + 1) * SD
+        self.centres = [x + SD / 2 + i * self.pitch for i in range(len(columns))]
+        self.segments = []
+
+    @property
+    def top(self):
+        return self.y + self.w
+
+    @property
+    def right(self):
+        return self.x + self.width
+
+    def gate_x(self, i):
+        return self.x + SD + i * self.pitch
+
+    def strip(self, i, y_end):
+        """Extends the m1 of column i to y_end."""
+        vbar("m1", self.centres[i], min(y_end, self.y + 0.02), max(y_end, self.top - 0.02), STRIP)
+
+    def segment(self, net):
+        return next(segment for segment in self.segments if segment["net"] == net)
+
+    def tie_dummies(self, net):
+        """Joins the gate segments named net to the outer columns beside them,
+        so that each dummy is shorted on all three terminals."""
+        for segment in self.segments:
+            if segment["net"] != net:
+                continue
+            first = segment["x1"] < self.x + self.width / 2
+            cx = self.centres[0] if first else self.centres[-1]
+            self.strip(0 if first else -1, segment["yc"])
+            vbar("m1", cx, min(segment["yc"], self.y), max(segment["yc"], self.top), STRIP)
+            hbar("m1", min(cx, segment["x1"]), max(cx, segment["x2"]), segment["yc"], 0.36)
+
+
+def mos(kind, x, y, w, l, columns, gates, bus="top", pads=None):
+    """Fingers with contacted columns and a gate bus on one side; pads moves
+    the contact of a one-finger net to the given x."""
+    device = Device(x, y, w, l, columns, gates)
+    box(kind + "diff", x, y, device.right, device.top)
+
+    # source and drain columns
+    for cx in device.centres:
+        cuts("licon", cx - CUT / 2, y + 0.08, cx + CUT / 2, device.top - 0.08)
+        box("li", cx - CUT / 2, y, cx + CUT / 2, device.top)
+        cuts("mcon", cx - CUT / 2, y + 0.08, cx + CUT / 2, device.top - 0.08)
+        box("m1", cx - STRIP / 2, y + 0.02, cx + STRIP / 2, device.top - 0.02)
+
+    # gate fingers
+    if bus == "top":
+        bus_y = device.top + BUS_GAP
+        y1, y2 = y - ENDCAP, bus_y + BUS_H
+    elif bus == "bottom":
+        bus_y = y - BUS_GAP - BUS_H
+        y1, y2 = bus_y, device.top + ENDCAP
+    else:
+        y1, y2 = y - ENDCAP, device.top + ENDCAP
+    for i in range(len(gates)):
+        box("poly", device.gate_x(i), y1, device.gate_x(i) + l, y2)
+    if bus is None:
+        return device
+    yc = bus_y + BUS_H / 2
+
+    # gate bus, one segment for each run of fingers on one net
+    runs = []
+    for i, net in enumerate(gates):
+        if runs and runs[-1][0] == net and runs[-1][2] == i - 1:
+            runs[-1][2] = i
+        else:
+            runs.append([net, i, i])
+    for net, first, last in runs:
+        x1, x2 = device.gate_x(first), device.gate_x(last) + l
+        if pads and net in pads:
+            cx1 = cx2 = pads[net]
+        else:
+            if x2 - x1 < BUS_H:
+                x1, x2 = (x1 + x2) / 2 - BUS_H / 2, (x1 + x2) / 2 + BUS_H / 2
+            cx1, cx2 = x1 + 0.165, x2 - 0.165
+        px1, px2 = min(x1, cx1 - 0.165), max(x2, cx2 + 0.165)
+        box("poly", px1, bus_y, px2, bus_y + BUS_H)
+        cuts("licon", cx1 - 0.085, yc - 0.085, cx2 + 0.085, yc + 0.085)
+        box("npc", cx1 - 0.185, yc - 0.185, cx2 + 0.185, yc + 0.185)
+        box("li", cx1 - 0.165, yc - 0.125, cx2 + 0.165, yc + 0.125)
+        cuts("mcon", cx1 - 0.085, yc - 0.085, cx2 + 0.085, yc + 0.085)
+        m1 = (cx1 - 0.13, yc - 0.18, cx2 + 0.13, yc + 0.18)
+        box("m1", *m1)
+        device.segments.append({"net": net, "x1": m1[0], "x2": m1[2], "yc": yc})
+    return device
+
+
+def tap(kind, x1, y1, x2, y2, contacts=True):
+    """A tap strip with its contacts, li and m1."""
+    box(kind + "tap", x1, y1, x2, y2)
+    box("li", x1, y1, x2, y2)
+    box("m1", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+    if contacts:
+        cuts("licon", x1 + TAP_INSET, y1 + TAP_INSET, x2 - TAP_INSET, y2 - TAP_INSET)
+        cuts("mcon", x1 + TAP_INSET, y1 + TAP_INSET, x2 - TAP_INSET, y2 - TAP_INSET)
+
+
+def tap_ring(kind, x1, y1, x2, y2):
+    """A ring of tap strips whose outer edge is the given box."""
+    tap(kind, x1, y1, x2, y1 + TAP)
+    tap(kind, x1, y2 - TAP, x2, y2)
+    for x in (x1, x2 - TAP):
+        tap(kind, x, y1, x + TAP, y2, contacts=False)
+        cuts("licon", x + TAP_INSET, y1 + TAP + 0.2, x + TAP - TAP_INSET, y2 - TAP - 0.2)
+        cuts("mcon", x + TAP_INSET, y1 + TAP + 0.2, x + TAP - TAP_INSET, y2 - TAP - 0.2)
+
+
+def mim(x, y, side, margin, top_margin):
+    """cap_mim_m3_1 of side x side, met3 bottom plate and met4 top plate."""
+    box("capm", x, y, x + side, y + side)
+    box("m3", x - margin, y - margin, x + side + margin, y + side + top_margin)
+    cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, size=0.2, pitch=0.4)
+    box("m4", x, y, x + side, y + side)
+
+
+# ------------------------------------------------------------------------------
+# Placement helpers
+# ------------------------------------------------------------------------------
+
+def centroid_order(units):
+    """Bands of a row of sum(units) slots, each band centred on the row."""
+    count = sum(units)
+    slots = [None] * count
+    middle = count // 2
+    if count % 2:
+        pairs = [(middle - k, middle + k) for k in range(1, middle + 1)]
+    else:
+        pairs = [(middle - 1 - k, middle + k) for k in range(middle)]
+    singles = [band for band, n in enumerate(units) if n % 2]
+    if count % 2:
+        slots[middle] = singles.pop(0)
+    for left, right in zip(singles[0::2], singles[1::2]):
+        first, second = pairs.pop(0)
+        slots[first], slots[second] = left, right
+    remaining = [n // 2 for n in units]
+    while any(remaining):
+        for band in sorted(range(len(units)), key=lambda b: -units[b]):
+            if remaining[band]:
+                first, second = pairs.pop(0)
+                slots[first] = slots[second] = band
+                remaining[band] -= 1
+    return slots
+
+
+def interleave(count_a, count_b):
+    """Units of two devices in the order A B B A A B B A ..."""
+    order, pattern = [], "abba"
+    used = {"a": 0, "b": 0}
+    limit = {"a": count_a, "b": count_b}
+    i = 0
+    while len(order) < count_a + count_b:
+        unit = pattern[i % 4]
+        if used[unit] < limit[unit]:
+            order.append(unit)
+            used[unit] += 1
+        i += 1
+    return order
+
+
+def tracks(names, y0):
+    return {name: y0 + i * TRACK_PITCH for i, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+def draw():
+    bands = len(MF_UNITS)
+    s_nets = [f"s{k + 1}" for k in range(bands)]
+    assert MF_FINGERS % 2 == 0 and SW_FINGERS % 2 == 0 and MP_FINGERS % 2 == 0
+    assert SINK_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0
+
+    # ------------------------------------------------------------------
+    # C_a sizes, two rows facing each other
+    # ------------------------------------------------------------------
+    ca_fingers = CA_COUNT * CA_FINGERS
+    ca_row = math.ceil(ca_fingers / 2)
+    ca_w = CA_W / CA_FINGERS
+    ca_right = EDGE + ca_row * CA_L + (ca_row + 1) * SD
+
+    # ------------------------------------------------------------------
+    # Switch row, its tracks, MF tracks and MF row
+    # ------------------------------------------------------------------
+    xb = ca_right + 1.5
+    sw_y = EDGE + I2N_W + BUS_GAP + BUS_H + POLY_SPACE + BUS_GAP + BUS_H + 0.03
+    sw_columns, sw_gates = ["a"], []
+    for k in range(bands):
+        for _ in range(SW_UNITS[k] * SW_FINGERS // 2):
+            sw_columns += [s_nets[k], "a"]
+            sw_gates += [f"g{k + 1}"] * 2
+    switch = mos("n", xb, sw_y, SW_W / SW_FINGERS, SW_L, sw_columns, sw_gates, bus="bottom")
+
+    sw_tracks = tracks(["a"] + s_nets, switch.top + 0.55)
+    mf_tracks = tracks(s_nets + ["vdd"], max(sw_tracks.values()) + 0.6)
+
+    mf_columns, mf_gates = ["vdd"], []
+    for _ in range(MF_DUMMIES):
+        mf_columns, mf_gates = mf_columns + ["vdd"], mf_gates + ["dummy"]
+    for band in centroid_order(MF_UNITS):
+        for _ in range(MF_FINGERS // 2):
+            mf_columns += [s_nets[band], "vdd"]
+            mf_gates += ["b", "b"]
+    for _ in range(MF_DUMMIES):
+        mf_columns, mf_gates = mf_columns + ["vdd"], mf_gates + ["dummy"]
+    mf = mos("n", xb, max(mf_tracks.values()) + 0.55, MF_W / MF_FINGERS, MF_L, mf_columns, mf_gates, bus="top")
+
+    # ------------------------------------------------------------------
+    # Driver places and pocket outline
+    # ------------------------------------------------------------------
+    # Each driver cell sits under its own band of the switch gate bus, so
+    # that its output rises straight into it.
+    driver_x = []
+    x = -1e9
+    for k in range(bands):
+        segment = switch.segment(f"g{k + 1}")
+        x1 = max(segment["x1"] + 0.13 - 0.585, x + CELL_PITCH)
+        assert x1 + 0.585 + 0.13 <= segment["x2"] + 1e-9, f"driver {k + 1} misses its switch gate bus"
+        driver_x.append(x1)
+        x = x1
+    block_right = max(switch.right, mf.right, driver_x[-1] + CELL_PITCH)
+    a_riser = block_right + 0.6
+    pw = a_riser + 0.5 + EDGE
+    ca_shared = EDGE + 2 * ca_w + 2 * BUS_GAP + BUS_H
+    ph = max(mf.segment("b")["yc"] + 0.18 + 2.2, ca_shared + 0.34 + 2.06)
+    box("dnwell", 0, 0, pw, ph)
+    ring = db.Region(db.Box(nm(-NW_OUT), nm(-NW_OUT), nm(pw + NW_OUT), nm(ph + NW_OUT)))
+    shapes["nwell"] += ring - db.Region(db.Box(nm(NW_IN), nm(NW_IN), nm(pw - NW_IN), nm(ph - NW_IN)))
+
+    # n-well ring tap on vdd, p-well ring tap on a
+    tap_ring("n", 0.3, 0.3, pw - 0.3, ph - 0.3)
+    tap_ring("p", 1.65, 1.65, pw - 1.65, ph - 1.65)
+    ring_p = 1.855
+    ring_n = 0.505
+    label("m1", "a", ring_p, ph / 2)
+    label("m1", "vdd", ring_n, ph / 2)
+
+    # ------------------------------------------------------------------
+    # C_a, each row against its own p-well ring side
+    # ------------------------------------------------------------------
+    # The rows share one gate bus when the pocket is no taller than they
+    # are, and keep their own buses otherwise, so that no diffusion is more
+    # than a row away from a tap.
+    high_y = ph - EDGE - ca_w
+    if high_y - (EDGE + ca_w) < 4 * BUS_GAP + 2 * BUS_H + 0.3:
+        high_y = EDGE + ca_w + 2 * BUS_GAP + BUS_H
+    ca_low = mos("n", EDGE, EDGE, ca_w, CA_L, ["a"] * (ca_row + 1), ["vdd"] * ca_row, bus="top")
+    ca_high = mos("n", EDGE, high_y, ca_w, CA_L, ["a"] * (ca_fingers - ca_row + 1), ["vdd"] * (ca_fingers - ca_row),
+                  bus="bottom")
+    for i in range(len(ca_low.centres)):
+        ca_low.strip(i, ring_p)
+    for i in range(len(ca_high.centres)):
+        ca_high.strip(i, ph - ring_p)
+    for row in (ca_low, ca_high):
+        bus = row.segment("vdd")
+        box("m1", EDGE - 0.2, bus["yc"] - 0.18, bus["x1"], bus["yc"] + 0.18)
+        via1(EDGE - 0.07, bus["yc"], lower="h")
+        hbar("m2", ring_n - 0.13, EDGE - 0.07 + 0.18, bus["yc"], 0.26)
+        via1(ring_n, bus["yc"], lower="v")
+
+    # ------------------------------------------------------------------
+    # CF over C_a, bottom plate on a through the top p-well ring
+    # ------------------------------------------------------------------
+    cf_x = ca_right - 0.3 - CF_SIDE
+    cf_y = ph - ring_p - 0.1 - 0.3 - CF_SIDE
+    mim(cf_x, cf_y, CF_SIDE, 0.3, ph - ring_p + 0.25 - cf_y - CF_SIDE)
+
+    # ------------------------------------------------------------------
+    # Switch and MF columns to their tracks
+    # ------------------------------------------------------------------
+    for i, net in enumerate(switch.columns):
+        switch.strip(i, sw_tracks[net] + 0.18)
+        via1(switch.centres[i], sw_tracks[net])
+    for i, net in enumerate(mf.columns):
+        mf.strip(i, mf_tracks[net] - 0.18)
+        via1(mf.centres[i], mf_tracks[net])
+
+    def track(y, xs):
+        hbar("m2", min(xs) - 0.3, max(xs) + 0.3, y, TRACK)
+
+    for net, y in sw_tracks.items():
+        xs = [switch.centres[i] for i, n in enumerate(switch.columns) if n == net]
+        if net == "a":
+            xs.append(a_riser)
+        else:
+            xs.append(driver_x[s_nets.index(net)] + 2.1)
+        track(y, xs)
+    for net, y in mf_tracks.items():
+        xs = [mf.centres[i] for i, n in enumerate(mf.columns) if n == net]
+        if net == "vdd":
+            xs.append(pw - ring_n)
+            via1(pw - ring_n, y, lower="h")
+        else:
+            xs.append(driver_x[s_nets.index(net)] + 2.1)
+        track(y, xs)
+
+    mf.tie_dummies("dummy")
+    b_bus = mf.segment("b")
+    label("m1", "b", b_bus["x1"] + 1.0, b_bus["yc"])
+
+    # ------------------------------------------------------------------
+    # Drivers, one cell per band across the bottom rings
+    # ------------------------------------------------------------------
+    nwell_bottom = 0.0
+    drivers = []
+    for k in range(bands):
+        x1 = driver_x[k]
+        xl, xr, xg, xgb, xs = x1 + 0.145, x1 + 0.585, x1 + 1.1, x1 + 1.6, x1 + 2.1
+        g, gb, s, sel = f"g{k + 1}", f"gb{k + 1}", s_nets[k], f"sel{k + 1}"
+
+        # second inverter NMOS in the pocket
+        i2n = mos("n", x1, EDGE, I2N_W, DRIVER_L, ["a", g], [gb], bus="top", pads={gb: x1 + 0.115})
+        i2n.strip(0, ring_p)
+        vbar("m1", xr, i2n.y + 0.02, sw_y - BUS_GAP - BUS_H / 2, STRIP)
+        pad_y = i2n.segment(gb)["yc"]
+        via1(x1 + 0.115, pad_y)
+        # The npc of this pad and of the switch gate bus meet corner to
+        # corner, which the deck flags, so one box joins them.
+        box("npc", x1 - 0.07, pad_y, x1 + 0.9, sw_y - BUS_GAP - BUS_H / 2)
+        mid = i2n.y + I2N_W / 2
+        hbar("m1", xr, xg, mid, 0.26)
+        via1(xg, mid, lower="h", upper="v")
+
+        # PMOS in the n-well below the ring
+        i2p = mos("p", x1, -0.2 - I2P_W, I2P_W, DRIVER_L, ["vdd", g], [gb], bus="bottom", pads={gb: x1 + 0.615})
+        tie = mos("p", x1, i2p.y - STACK_GAP - TIE_W, TIE_W, DRIVER_L, ["vdd", s], [g], bus="bottom",
+                  pads={g: x1 + 0.615})
+        i1p_top = tie.y - STACK_GAP
+        i1n_top = i1p_top - I1P_W - SEL_GAP
+        i1p = mos("p", x1, i1p_top - I1P_W, I1P_W, DRIVER_L, ["vdd", gb], [sel], bus="bottom",
+                  pads={sel: x1 + 0.115})
+        i1n = mos("n", x1, i1n_top - I1N_W, I1N_W, DRIVER_L, ["vss", gb], [sel], bus=None)
+
+        # one sel gate through both first-stage devices, contacted between them
+        vbar("poly", x1 + 0.365, i1n.top, i1p.y - BUS_GAP, DRIVER_L)
+        vbar("m1", xl, i1p.y + 0.02, ring_n, STRIP)
+        vbar("m1", xr, i1n.y + 0.02, i1p.top - 0.02, STRIP)
+
+        # stubs to the lanes
+        y = i2p.y + I2P_W / 2
+        hbar("m1", xr, xg, y, 0.26)
+        via1(xg, y, lower="h", upper="v")
+        y = i2p.segment(gb)["yc"]
+        hbar("m1", x1 + 0.615, xgb, y, 0.26)
+        via1(xgb, y, lower="h", upper="v")
+        y = tie.y + TIE_W / 2
+        hbar("m1", xr, xs, y, 0.26)
+        via1(xs, y, lower="h", upper="h")
+        via2(xs, y)
+        s_low = y
+        y = tie.segment(g)["yc"]
+        hbar("m1", x1 + 0.615, xg, y, 0.26)
+        via1(xg, y, lower="h", upper="v")
+        g_low = y
+        y = i1p.y + I1P_W / 2
+        hbar("m1", xr, xgb, y, 0.26)
+        via1(xgb, y, lower="h", upper="v")
+        gb_low = y
+
+        # lanes
+        vbar("m2", xg, g_low, mid, 0.26)
+        vbar("m2", xgb, gb_low, pad_y, 0.26)
+        hbar("m2", x1 + 0.115 - 0.18, xgb + 0.13, pad_y, 0.26)
+        vbar("m3", xs, s_low, mf_tracks[s], 0.4)
+        via2(xs, sw_tracks[s])
+        via2(xs, mf_tracks[s])
+
+        nwell_bottom = min(nwell_bottom, i1p.y - 0.3)
+        drivers.append((i1n, i1p, x1))
+
+    box("nwell", driver_x[0] - 1.0, nwell_bottom, driver_x[-1] + CELL_PITCH, 0)
+
+    # ------------------------------------------------------------------
+    # MP, the b cascode and the sinks above the pocket
+    # ------------------------------------------------------------------
+    # MP sits in the n-well over C_a, the cascode and the sinks in the
+    # substrate over the MF block, and the sinks end at the a riser.
+    mp_columns, mp_gates = ["vdd"], []
+    for _ in range(MP_DUMMIES):
+        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
+    for _ in range(MP_FINGERS // 2):
+        mp_columns += ["b", "vdd"]
+        mp_gates += ["a", "a"]
+    for _ in range(MP_DUMMIES):
+        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
+    sink_columns, sink_gates = ["vss"], []
+    for unit in interleave(SINK_FINGERS // 2, SINK_FINGERS // 2):
+        sink_columns += ["a" if unit == "a" else "bs", "vss"]
+        sink_gates += ["nbias", "nbias"]
+    casc_columns = ["bs"] + ["b", "bs"] * (CASC_FINGERS // 2)
+
+    sink_tracks = tracks(["a", "bs", "vss"], ph + 0.1)
+    sink_y = sink_tracks["vss"] + 0.55
+    sink_width = len(sink_gates) * SINK_L + len(sink_columns) * SD
+    casc_width = CASC_FINGERS * CASC_L + len(casc_columns) * SD
+    mp_width = len(mp_gates) * MP_L + len(mp_columns) * SD
+    sink_x = a_riser + 0.6 - sink_width
+    casc_x = sink_x - 0.77 - casc_width
+    mp_x = casc_x - 1.64 - mp_width
+    assert mp_x >= 2.6, "MP, the cascode and the sinks are wider than the pocket"
+
+    mp = mos("p", mp_x, ph + 0.55, MP_W / MP_FINGERS, MP_L, mp_columns, mp_gates, bus="top")
+    casc = mos("n", casc_x, sink_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns, ["ncasc"] * CASC_FINGERS, bus="top")
+    sink = mos("n", sink_x, sink_y, SINK_W / SINK_FINGERS, SINK_L, sink_columns, sink_gates, bus="top")
+    label("m1", "ncasc", casc.segment("ncasc")["x1"] + 0.2, casc.segment("ncasc")["yc"])
+    label("m1", "nbias", sink.segment("nbias")["x1"] + 0.2, sink.segment("nbias")["yc"])
+
+    # MP drains on the b track, sources on the n-well ring
+    b_track = ph + 0.1
+    b_xs = []
+    for i, net in enumerate(mp.columns):
+        if net == "vdd":
+            mp.strip(i, ph - ring_n)
+        else:
+            mp.strip(i, b_track - 0.18)
+            via1(mp.centres[i], b_track)
+            b_xs.append(mp.centres[i])
+    mp.tie_dummies("dummy")
+    box("nwell", mp_x - 1.0, ph, mp.right + 1.0, mp.top + 0.7)
+
+    # b from the MF gate bus up to the b track, under an MP drain if one is
+    # over the bus, so that the track stays clear of the a riser
+    b_up = min(max(b_xs[0], b_bus["x1"] + 1.5), b_bus["x2"] - 0.5)
+    b_xs.append(b_up)
+    via1(b_up, b_bus["yc"], lower="h", upper="v")
+    vbar("m2", b_up, b_bus["yc"], b_track, 0.26)
+
+    # a up the left side to the MP gate bus, clear of the CF plate vias
+    a_up = mp_x - 0.6
+    for x in fit(cf_x, cf_x + CF_SIDE, 0.5, 2.0):
+        if abs(x - a_up) > 1.0:
+            via1(x, ph - ring_p, lower="h")
+            via2(x, ph - ring_p)
+    mp_bus = mp.segment("a")
+    via1(a_up, ph - ring_p, lower="h", upper="v")
+    vbar("m2", a_up, ph - ring_p, mp_bus["yc"], 0.26)
+    hbar("m2", a_up - 0.13, mp_bus["x1"] + 0.3, mp_bus["yc"], 0.26)
+    via1(mp_bus["x1"] + 0.2, mp_bus["yc"], lower="h")
+
+    # b to the CF top plate
+    b_stack = b_bus["x1"] + 0.5
+    via1(b_stack, b_bus["yc"], lower="h")
+    via2(b_stack, b_bus["yc"])
+    via3(b_stack, b_bus["yc"])
+    hbar("m4", cf_x + CF_SIDE - 1.0, b_stack + 0.25, b_bus["yc"], 0.8)
+
+    # cascode and sink columns to their tracks
+    for i, net in enumerate(casc.columns):
+        y = b_track if net == "b" else sink_tracks["bs"]
+        casc.strip(i, y - 0.18)
+        via1(casc.centres[i], y)
+        if net == "b":
+            b_xs.append(casc.centres[i])
+    for i, net in enumerate(sink.columns):
+        sink.strip(i, sink_tracks[net] - 0.18)
+        via1(sink.centres[i], sink_tracks[net])
+    assert min(b_xs) - 0.3 > a_up + 0.5, "the b track crosses the a riser"
+    hbar("m2", min(b_xs) - 0.3, max(b_xs) + 0.3, b_track, TRACK)
+
+    # ------------------------------------------------------------------
+    # a from the switch sources up to the a-sink
+    # ------------------------------------------------------------------
+    via1(pw - ring_p, sw_tracks["a"], lower="v")
+    hbar("m2", a_riser - 0.3, pw - ring_p + 0.2, sw_tracks["a"], TRACK)
+    via2(a_riser, sw_tracks["a"])
+    via2(a_riser, sink_tracks["a"])
+    vbar("m3", a_riser, sw_tracks["a"], sink_tracks["a"], 1.0)
+
+    # ------------------------------------------------------------------
+    # Substrate ring on vss
+    # ------------------------------------------------------------------
+    outer = db.Box()
+    for name in KINDS + ["nwell", "poly", "li", "m1"]:
+        outer += shapes[name].bbox()
+    margin = 0.6
+    ox1, oy1 = outer.left / 1000 - margin - TAP, outer.bottom / 1000 - margin - TAP
+    ox2, oy2 = outer.right / 1000 + margin + TAP, outer.top / 1000 + margin + TAP
+    tap_ring("p", ox1, oy1, ox2, oy2)
+    label("m1", "vss", ox1 + TAP / 2, (oy1 + oy2) / 2)
+
+    for net, y in sink_tracks.items():
+        xs = [sink.centres[i] for i, n in enumerate(sink.columns) if n == net]
+        if net == "bs":
+            xs += [casc.centres[i] for i, n in enumerate(casc.columns) if n == "bs"]
+        if net == "a":
+            xs.append(a_riser)
+        if net == "vss":
+            xs.append(ox2 - TAP / 2)
+            via1(ox2 - TAP / 2, y, lower="v")
+        track(y, xs)
+
+    # ------------------------------------------------------------------
+    # Drivers to vss and the sel ports
+    # ------------------------------------------------------------------
+    for k, (i1n, i1p, x1) in enumerate(drivers):
+        i1n.strip(0, oy1 + TAP / 2)
+        pad_y = i1p.segment(f"sel{k + 1}")["yc"]
+        via1(x1 + 0.115, pad_y)
+        vbar("m2", x1 + 0.115, oy1 - 0.2, pad_y, 0.26)
+        label("m2", f"sel{k + 1}", x1 + 0.115, oy1 - 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Wells and implants
+# ------------------------------------------------------------------------------
+
+def finish():
+    shapes["diff"] = shapes["ndiff"] + shapes["pdiff"]
+    shapes["tap"] = shapes["ntap"] + shapes["ptap"]
+    grow = nm(IMPLANT)
+    close = nm(0.19)
+    p_implant = (shapes["pdiff"] + shapes["ptap"]).sized(grow).merged()
+    p_implant = p_implant.sized(close).sized(-close)
+    n_implant = (shapes["ndiff"] + shapes["ntap"]).sized(grow).merged()
+    n_implant = n_implant.sized(close).sized(-close) - p_implant
+    shapes["psdm"] = p_implant
+    shapes["nsdm"] = n_implant
+    shapes["npc"] = shapes["npc"].sized(nm(0.135)).sized(-nm(0.135))
+    shapes["nwell"] = shapes["nwell"].merged()
+
+
+def write(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    for name, (number, purpose) in LAYERS.items():
+        region = shapes[name].merged()
+        if not region.is_empty():
+            top.shapes(layout.layer(number, purpose)).insert(region)
+    for layer, text, x, y in labels:
+        number = LAYERS[layer][0]
+        top.shapes(layout.layer(number, TEXT_PURPOSE)).insert(db.Text(text, nm(x), nm(y)))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return top.dbbox()
+
+
+def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/core.gds")
+    draw()
+    finish()
+    bbox = write(output)
+    print(f"core: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um^2 -> {output}")
+
+
+if __name__ == "__main__":
+    main()
