@@ -13,7 +13,7 @@
 .subckt source_stage out vdd vss ramp=0
 iref     vdd  nbias dc 20u pwl(0 {20u*(1 - ramp)} 1u 20u)
 xbias    nbias ncasc pcasc vdd vss bias
-xreplica gate gate  vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.6 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xreplica gate gate  vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xsink    gate nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xout     gate out nbias pcasc vdd vss outmirror
 .ends source_stage

@@ -7,66 +7,82 @@
 * ------------------------------------------------------------------------------
 * Gyrator PMOS
 * ------------------------------------------------------------------------------
-* Short gate, because gate area adds gate-to-drain transcapacitance, which
-* cancels part of C_b in the damping term and lifts the peak gain above 0 dB.
-* W=240 L=0.6 rather than 200/0.5 lowers the output conductance that damps the
-* resonance against C_a. The output copy and the bench replica must match.
-xmp    b   a     vdd vdd  sky130_fd_pr__pfet_01v8 w=240  l=0.6  ad=69.6  as=69.6  pd=480.58 ps=480.58
+* L=1 raises |VTP| and W=120 raises the overdrive, so that with the band 1
+* current step MP keeps 95 mV over VDSAT at fs_hot, code 5, where W=240 L=0.6
+* went into triode. Narrow rather than long, because the gate-to-drain
+* transcapacitance turns the phase of the copy at f0 and undoes the
+* cancellation of the supply currents at a and out. The output copy and the
+* bench replica must match.
+xmp    b   a     vdd vdd  sky130_fd_pr__pfet_01v8 w=120  l=1    ad=34.8  as=34.8  pd=240.58 ps=240.58
 
 * ------------------------------------------------------------------------------
 * MF bank
 * ------------------------------------------------------------------------------
-* MF_k is k units of W=18 L=0.35. The narrow unit keeps MF in strong inversion
-* so gm_f spreads enough over the codes for an f0 ratio above 1.4, while the
-* single unit of band 1 still leaves MP about 0.1 V out of triode.
-xmf1a  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+* Units of W=10 L=0.35. MF1 to MF6 hold 2, 2, 3, 4, 6 and 16 units, which puts
+* the steps of f0 near even in log. Band 1 differs from band 2 only by the
+* current step in the switch bank. Band 6 is wide because gm flattens in weak
+* inversion at the top.
+xmf1a  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf1b  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmf2a  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf2b  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+xmf2a  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf2b  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmf3a  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf3b  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf3c  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+xmf3a  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf3b  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf3c  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmf4a  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf4b  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf4c  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf4d  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+xmf4a  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf4b  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf4c  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf4d  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmf5a  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf5b  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf5c  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf5d  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf5e  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+xmf5a  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5b  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5c  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5d  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5e  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5f  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmf6a  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf6b  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf6c  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf6d  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf6e  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
-xmf6f  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=18   l=0.35 ad=5.22  as=5.22  pd=36.58  ps=36.58
+xmf6a  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6b  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6c  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6d  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6e  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6f  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6g  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6h  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6i  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6j  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6k  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6l  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6m  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6n  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6o  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6p  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xsw    a s1 s2 s3 s4 s5 s6 sel1 sel2 sel3 sel4 sel5 sel6 vdd vss switches
+xsw    a s1 s2 s3 s4 s5 s6 sel1 sel2 sel3 sel4 sel5 sel6 nbias vdd vss switches
 
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-* CF sets f0 together with C_a, w=l=19.1 gives about 0.73 pF at 2 fF/um^2
-xcf    b   a     sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-* C_a is four W=55 L=5 gate capacitors in the pocket, 220 um in total. The gate
-* on vdd keeps them strongly inverted at every corner and couples a only to vdd.
+* CF is most of C_ab, so the steps and the gain depend less on the selected
+* gate. w=l=30 gives about 1.8 pF at 2 fF/um^2.
+xcf    b   a     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* C_a is one W=55 L=5 gate capacitor in the pocket, the rest is MP and its
+* copy. The gate on vdd keeps it strongly inverted at every corner and couples
+* a only to vdd. Its size sets Q at code 0, so THD, against Q at code 5.
 xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.95 pd=110.58 ps=110.58
-xca2   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.95 pd=110.58 ps=110.58
-xca3   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.95 pd=110.58 ps=110.58
-xca4   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* 15 x the W=4 L=1 bias unit for 300 uA, L=1 for output resistance and matching
-xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=60   l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58
+* The a sink sets the MF current. 12.5 x the W=4 L=1 bias unit, smaller than
+* the cancel sink, so that the supply currents at a and out cancel at f0.
+xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=50   l=1    ad=14.5  as=14.5  pd=100.58 ps=100.58
+* 15 x the bias unit for MP's 300 uA, L=1 for output resistance and matching
 xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=60   l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58
-* cascode at 15 x the W=0.7 bias diode, kept small because its drain junction
+* cascode at 17.5 x the W=0.6 ncasc diode, kept small because its drain junction
 * couples b to vss
 xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.04  as=3.04  pd=21.58  ps=21.58
 
