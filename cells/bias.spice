@@ -9,14 +9,17 @@
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* 1:15 with the W=60 L=1 sinks
-xnb    nbias nbias vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Unit of every nbias mirror. L=2 and W=8 give four times the area of a
+* W=4 L=1 diode at the same density, because this diode's mismatch moves every
+* sink current and was most of the spread of f0. Same model bin as the W=10 L=2
+* sink fingers.
+xnb    nbias nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------------------
 * Copy cascode line
 * ------------------------------------------------------------------------------
-* 20 uA, same unit as the reference diode
-xps    pcasc nbias vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+* 20 uA, one reference unit
+xps    pcasc nbias vss   vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
 * W=6 raises the copy VSD to 0.43 V at tt, nearer MP's 0.50 to 0.63 V, while
 * xps keeps 75 mV of margin at sf_cold
 xpd    pcasc pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=6    l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58
@@ -28,7 +31,7 @@ xpd    pcasc pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=6    l=1    ad=1.74  as=
 * sink under the b cascode runs at the VDS of the cancel sink at every corner.
 * Its 10 uA source has a low-VOV gate line of its own, because the pcasc line
 * left it in triode at 1.62 V.
-xnp    nline nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnp    nline nbias vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpn    nline nline vdd   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1    ad=9.28  as=9.28  pd=64.58  ps=64.58
 xns    ncasc nline vdd   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1    ad=9.28  as=9.28  pd=64.58  ps=64.58
 * W=0.6 keeps bs within 60 mV of node a at every corner
@@ -36,7 +39,7 @@ xnd    ncasc ncasc rep   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.17  as=
 * MP at 1/60 of its current, so rep sits 35 to 55 mV above node a
 xrp    rep   rep   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 * 15 uA, the ncasc current and the replica's
-xrs    rep   nbias vss   vss  sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87  as=0.87  pd=6.58   ps=6.58
+xrs    rep   nbias vss   vss  sky130_fd_pr__nfet_01v8 w=6    l=2    ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ------------------------------------------------------------------------------
 * Bypass

@@ -11,9 +11,9 @@
 * current step MP keeps 95 mV over VDSAT at fs_hot, code 5, where W=240 L=0.6
 * went into triode. Narrow rather than long, because the gate-to-drain
 * transcapacitance turns the phase of the copy at f0 and undoes the
-* cancellation of the supply currents at a and out. The output copy and the
-* bench replica must match.
-xmp    b   a     vdd vdd  sky130_fd_pr__pfet_01v8 w=120  l=1    ad=34.8  as=34.8  pd=240.58 ps=240.58
+* cancellation of the supply currents at a and out. Drawn as 12 fingers of
+* W=10, and the output copy must match.
+xmp    b   a     vdd vdd  sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 
 * ------------------------------------------------------------------------------
 * MF bank
@@ -77,11 +77,12 @@ xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.9
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* The a sink sets the MF current. 12.5 x the W=4 L=1 bias unit, smaller than
-* the cancel sink, so that the supply currents at a and out cancel at f0.
-xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=50   l=1    ad=14.5  as=14.5  pd=100.58 ps=100.58
-* 15 x the bias unit for MP's 300 uA, L=1 for output resistance and matching
-xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=60   l=1    ad=17.4  as=17.4  pd=120.58 ps=120.58
+* The a sink sets the MF current. 12.5 reference units as 10 fingers of W=10
+* L=2, smaller than the cancel sink, so that the supply currents at a and out
+* cancel at f0.
+xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=100  l=2    nf=10 ad=14.5  as=14.5  pd=102.9  ps=102.9
+* 15 reference units for MP's 300 uA, 12 fingers of W=10 L=2
+xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=120  l=2    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * cascode at 17.5 x the W=0.6 ncasc diode, kept small because its drain junction
 * couples b to vss
 xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.04  as=3.04  pd=21.58  ps=21.58
