@@ -108,3 +108,54 @@ that is not kept.
    lost when the next analysis opens a new plot. Per-code results are stored
    in vectors of the const plot, set to zero before each code, and every
    figure is printed only where its measure succeeded.
+
+5. Corners, mismatch and the drawn core
+---------------------------------------
+
+The failures below were met while the corners were closed and the core was
+drawn. Figures name their runs and corners.
+
+5.1 MP in triode when hot at 1.62 V
+   At fs, 1.62 V, 85 C, code 5, MP kept -0.056 V of VDS - VDSAT. Its margin
+   is about |Vtp(MP)| - VGS(MF1) - V(switch), and heat lowers |Vtp| while it
+   raises MF1's overdrive. A longer MP alone (W=240 L=1) reached -0.001 V
+   and lifted the gain 2.1 dB at ff_cold, and L=1.5 with added C_b cost
+   7 dB of supply rejection, because the transcapacitance turns the copy's
+   phase at f0. MP became W=120 L=1, band 1 two units of W=10, and a 60 uA
+   current step into node a while band 1 is selected lowers MF1's VGS.
+   MP then keeps about 0.1 V at fs_hot (schematic margins bench).
+
+5.2 ncasc source in triode
+   The 10 uA PMOS of the ncasc line shared the pcasc gate and left
+   saturation at 1.62 V (-0.11 V at fs_hot). It now has a gate line of its
+   own, and the ncasc line sits one cascode VGS above a replica of node a,
+   so the sink under the b cascode runs at the cancel sink's VDS.
+
+5.3 Spread of f0 from the reference diode
+   One mismatch run for each device group, with that group's mismatch
+   removed (30 samples, tt, schematic), put 1.45% of the 1.49% spread in
+   the W=4 L=1 reference diode. A longer reference alone (W=8 L=2) moved
+   every sink current with the change of length and lowered f0 at tt from
+   171 to 140 MHz. The reference and all sinks moved to L=2 together, with
+   one model bin for both, for 0.63%.
+
+5.4 Output DC current of the extracted core
+   With the core extracted, the output carried -24.8 to -17.4 uA at tt. The
+   kit's models are binned by finger width, and MP drawn as fingers of
+   W=10 carried 8% more than the copy's single W=240 device at the same
+   bias. The copy and the cancel sink now state the drawn finger count
+   (nf) of MP and of the b sink, for -4.3 to +3.0 uA at tt.
+
+5.5 Undamped fault in the drawn core
+   The fault that draws MP five times too long could not be drawn at first,
+   because the layout script placed MP in a row of fixed width. The script
+   now grows the row with MP, so the slip stays a one-line change of the
+   script.
+
+5.6 Supply rejection from the bench arrangement
+   With a preceding identical section as the source, the supply currents of
+   the two sections cancel through (1 + H_bp) at f0, with H_bp about -0.92,
+   so the locked figure rose from 27.7 to 41 dB at ss_cold with no change
+   of the circuit. A single section with no preceding one gave 24.6 to
+   28.2 dB and two preceding sections 25.5 to 29.3 dB (schematic, first
+   cut's core). The datasheet states these conditions beside the figure.

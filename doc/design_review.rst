@@ -144,3 +144,81 @@ below.
      - Can block function
      - Not made yet. The skewed corners at code 5 join the crossing runs.
      - Listed open in signoff/pending (crossings).
+
+3. Review of the first cut
+--------------------------
+
+The first cut was read as netlists and waveforms and run at more conditions
+than CI runs. The cases that fell short are listed in the table below, each
+with its fix and the run that covers it. Figures marked schematic come from
+`signoff sim --schematic` runs of 2026-12-24 at the corners named, and those
+marked extracted from the whole run quoted in README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - MP leaves saturation when hot at 1.62 V, code 5. At fs, 1.62 V, 85 C
+       MP kept -0.056 V of VDS - VDSAT and the ncasc line's PMOS -0.11 V,
+       the ac bench found no peak at code 5 and 69.8 uA of output DC. At
+       ss_hot the gain was 4.1 dB off and the output DC 16.5 uA.
+     - Blocks function, output_dc
+     - MP W=120 L=1 (higher VSG), MF units of W=10 with band 1 of two units,
+       a 60 uA current step into node a while band 1 is selected, and an
+       ncasc line on a replica of node a with a gate line of its own. MP
+       keeps 0.099 V at fs_hot, code 5, and every biased device at least
+       0.062 V at the locked corners and crossings (schematic).
+     - margins bench with the row saturation_margin (at least 50 mV) in
+       `make margins` and `make crossings`, ac bench (function, output_dc)
+       at every corner in CI.
+   * - 2
+     - Supply rejection 2 to 3.5 dB short, and 8.9 to 10 dB with the tone
+       on the IP's own supply alone. The locked figure relied on about
+       19 dB of cancellation against a source stage that was a replica.
+     - Blocks supply_rejection
+     - The source stage is now a preceding identical section at the same
+       code, which follows the IP's sizes. The paths to vss were measured
+       one at a time (a sink, cancel sink, b stack, bias ripple), and the b
+       stack is the largest residual. The a sink was made smaller than the
+       cancel sink so that their currents cancel at f0.
+     - psrr bench (psrr_db, locked row, and psrr_ip_db, stretch row
+       supply_rejection_ip) at every corner in CI, and at the crossings.
+       The datasheet states both figures with their conditions.
+   * - 3
+     - Three of six bands nearly coincide, steps 1.9, 2.8, 4.4, 7.9 and
+       17.2% at tt.
+     - Costs function
+     - MF1 to MF6 hold 2, 2, 3, 4, 6 and 16 units of W=10 L=0.35, and
+       band 1 is separated from band 2 by the current step. Steps 5.2 to
+       8.7% at tt, 4.9% worst at ff_cold (schematic).
+     - ac bench, stretch row band_step (at least 5%).
+   * - 4
+     - f0 spread 1.49% against a budget of 0.6%.
+     - Costs margin
+     - One mismatch run for each device group with that group's mismatch
+       removed showed the 4 um^2 reference diode as 1.45% of the 1.49%,
+       the sinks 0.20%, MP with its copy 0.24% and the source stage's
+       replica 0.19%. MF, switches, CF and C_a showed none. The reference
+       became W=8 L=2 and the sinks 10 and 12 fingers of W=10 L=2, for
+       0.63% (schematic, 30 samples, tt).
+     - mismatch bench, row f0_spread.
+   * - 5
+     - THD margin of 2% at ff_cold (2.94% against 3%).
+     - Costs margin
+     - Checked after every change above that moved MF's or MP's current
+       density. 2.78% at ff_cold and 2.59% at ff, 1.62 V, 85 C
+       (schematic).
+     - thd bench at every corner in CI, and at the crossings.
+   * - 6
+     - A band change from code 0 to code 5 sends a 94 uA peak into the next
+       section, and no figure showed it.
+     - Datasheet only
+     - No change. The step bench prints the peak excursion about the new
+       value as code_peak_ua (90.5 uA at tt on the first cut's schematic).
+     - step bench, stated in the datasheet.
