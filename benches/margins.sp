@@ -1,4 +1,4 @@
-margins: saturation margin of the biased devices, codes 0 and 5
+margins: saturation margin of the biased devices, codes 0, 4 and 5
 * ------------------------------------------------------------------------------
 * margins.sp  saturation margin of the biased devices
 * ------------------------------------------------------------------------------
@@ -20,14 +20,18 @@ set num_threads=1
 * VDS - VDSAT of every biased analog device of the IP. The kit's PMOS reports
 * both as source-to-drain values. MOS capacitors, switches, ties and logic are
 * left out, and so are the unselected MF units, which sit at VDS = 0.
-foreach code 0 5
+* Code 4 selects MF2, the smallest band without the band 1 current step, where
+* MP has the least headroom when hot.
+foreach code 0 4 5
   alterparam code = $code
   reset
   op
+  set selected = xcore.xmf1a
   if $code = 0
     set selected = xcore.xmf6a
-  else
-    set selected = xcore.xmf1a
+  end
+  if $code = 4
+    set selected = xcore.xmf2a
   end
   foreach device xbias.xnb xbias.xps xbias.xnd xcore.xsa xcore.xsb xcore.xsbc xout.xcs $selected
     let margin = @m.xfix.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xfix.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
