@@ -22,44 +22,44 @@ xmp    b   a     vdd vdd  sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 ad=17.4  a
 * the steps of f0 near even in log. Band 1 differs from band 2 only by the
 * current step in the switch bank. Band 6 is wide because gm flattens in weak
 * inversion at the top.
-xmf1a  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf1b  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf1a  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf1b  vdd b     s1  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
-xmf2a  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf2b  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf2a  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf2b  vdd b     s2  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
-xmf3a  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf3b  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf3c  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf3a  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf3b  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf3c  vdd b     s3  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
-xmf4a  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf4b  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf4c  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf4d  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf4a  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf4b  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf4c  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf4d  vdd b     s4  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
-xmf5a  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf5b  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf5c  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf5d  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf5e  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf5f  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf5a  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf5b  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf5c  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf5d  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf5e  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf5f  vdd b     s5  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
-xmf6a  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6b  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6c  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6d  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6e  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6f  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6g  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6h  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6i  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6j  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6k  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6l  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6m  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6n  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6o  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
-xmf6p  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmf6a  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6b  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6c  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6d  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6e  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6f  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6g  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6h  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6i  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6j  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6k  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6l  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6m  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6n  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6o  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
+xmf6p  vdd b     s6  a    sky130_fd_pr__nfet_01v8 w=10   l=0.35 nf=2 ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 xsw    a s1 s2 s3 s4 s5 s6 sel1 sel2 sel3 sel4 sel5 sel6 nbias vdd vss switches
 
@@ -72,7 +72,7 @@ xcf    b   a     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * C_a is one W=55 L=5 gate capacitor in the pocket, the rest is MP and its
 * copy. The gate on vdd keeps it strongly inverted at every corner and couples
 * a only to vdd. Its size sets Q at code 0, so THD, against Q at code 5.
-xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    ad=15.95 as=15.95 pd=110.58 ps=110.58
+xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    nf=4 ad=7.98  as=7.98  pd=56.16  ps=56.16
 
 * ------------------------------------------------------------------------------
 * Sinks
@@ -85,6 +85,6 @@ xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=100  l=2    nf=10 ad=14.5  a
 xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=120  l=2    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * cascode at 17.5 x the W=0.6 ncasc diode, kept small because its drain junction
 * couples b to vss
-xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.04  as=3.04  pd=21.58  ps=21.58
+xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.52  as=1.52  pd=11.08  ps=11.08
 
 .ends core

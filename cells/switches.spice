@@ -28,8 +28,8 @@ xi1p1  gb1 sel1 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n1  g1  gb1  a   a    sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
 xi2p1  g1  gb1  vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
 xtie1  s1  g1   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw1a  s1  g1   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw1b  s1  g1   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw1a  s1  g1   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw1b  s1  g1   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 2
@@ -39,8 +39,8 @@ xi1p2  gb2 sel2 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n2  g2  gb2  a   a    sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
 xi2p2  g2  gb2  vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49  as=0.49  pd=3.94  ps=3.94
 xtie2  s2  g2   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw2a  s2  g2   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw2b  s2  g2   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw2a  s2  g2   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw2b  s2  g2   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 3
@@ -50,9 +50,9 @@ xi1p3  gb3 sel3 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n3  g3  gb3  a   a    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xi2p3  g3  gb3  vdd vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xtie3  s3  g3   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw3a  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw3b  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw3c  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw3a  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw3b  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw3c  s3  g3   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 4
@@ -62,10 +62,10 @@ xi1p4  gb4 sel4 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n4  g4  gb4  a   a    sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xi2p4  g4  gb4  vdd vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xtie4  s4  g4   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw4a  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw4b  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw4c  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw4d  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw4a  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw4b  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw4c  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw4d  s4  g4   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 5
@@ -75,12 +75,12 @@ xi1p5  gb5 sel5 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n5  g5  gb5  a   a    sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.3   as=1.3   pd=9.58  ps=9.58
 xi2p5  g5  gb5  vdd vdd  sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 ad=1.3   as=1.3   pd=9.58  ps=9.58
 xtie5  s5  g5   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw5a  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw5b  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw5c  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw5d  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw5e  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw5f  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw5a  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw5b  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw5c  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw5d  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw5e  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw5f  s5  g5   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 6
@@ -90,22 +90,22 @@ xi1p6  gb6 sel6 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24 
 xi2n6  g6  gb6  a   a    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xi2p6  g6  gb6  vdd vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xtie6  s6  g6   vdd vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58
-xsw6a  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6b  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6c  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6d  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6e  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6f  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6g  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6h  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6i  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6j  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6k  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6l  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6m  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6n  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6o  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
-xsw6p  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7   pd=60.58 ps=60.58
+xsw6a  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6b  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6c  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6d  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6e  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6f  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6g  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6h  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6i  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6j  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6k  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6l  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6m  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6n  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6o  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
+xsw6p  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=4.35  pd=31.16 ps=31.16
 
 * ------------------------------------------------------------------------------
 * Band 1 current step
@@ -118,7 +118,7 @@ xsw6p  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 ad=8.7   as=8.7  
 xjn    jp  nbias vss vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xjp    jp  jp   vdd vdd  sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * 3.25 x the diode current
-xinj   ji  jp   vdd vdd  sky130_fd_pr__pfet_01v8 w=26   l=1    ad=7.54  as=7.54  pd=52.58 ps=52.58
+xinj   ji  jp   vdd vdd  sky130_fd_pr__pfet_01v8 w=26   l=1    nf=2 ad=3.77  as=3.77  pd=26.58 ps=26.58
 * switched by the band 1 gate, so it turns on and off with MF1
 xjsw   ji  g1   a   a    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 

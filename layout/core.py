@@ -15,42 +15,54 @@ import klayout.db as db
 # parallel devices. Every finger count marked even must stay even, so that a
 # unit starts and ends on its shared column.
 
-MF_W          = 18           # MF unit
+MF_W          = 10           # MF unit
 MF_L          = 0.35
-MF_UNITS      = [1, 2, 3, 4, 5, 6]   # units of MF1 to MF6
+MF_UNITS      = [2, 2, 3, 4, 6, 16]  # units of MF1 to MF6
 MF_FINGERS    = 2            # fingers of one unit, even
 MF_DUMMIES    = 1            # dummy fingers at each end
 
-SW_W          = 36           # source switch unit
+SW_W          = 30           # source switch unit
 SW_L          = 0.15
-SW_UNITS      = [1, 2, 3, 4, 5, 6]   # units of switch 1 to 6
+SW_UNITS      = [2, 2, 3, 4, 6, 16]  # units of switch 1 to 6
 SW_FINGERS    = 4            # fingers of one unit, even
 
 I1N_W         = 0.42         # first driver inverter
 I1P_W         = 0.84
-I2N_W         = 1.68         # second driver inverter
-I2P_W         = 1.68
-TIE_W         = 1.0
+I2N_W         = [1.68, 1.68, 2, 3, 4.5, 8]   # second driver inverter, bands 1 to 6
+I2P_W         = [1.68, 1.68, 2, 3, 4.5, 8]
+TIE_W         = 20
 DRIVER_L      = 0.15
+
+JN_W          = 8            # band 1 current step
+JN_L          = 2
+JP_W          = 8
+JP_L          = 1
+INJ_W         = 26
+INJ_L         = 1
+INJ_FINGERS   = 2
+JSW_W         = 2
+JSW_L         = 0.15
 
 CA_W          = 55           # C_a gate capacitor
 CA_L          = 5
-CA_COUNT      = 4
+CA_COUNT      = 1
 CA_FINGERS    = 4            # fingers of one capacitor
 
-MP_W          = 240
-MP_L          = 0.6
-MP_FINGERS    = 24           # even
+MP_W          = 120
+MP_L          = 1
+MP_FINGERS    = 12           # even
 MP_DUMMIES    = 1            # dummy fingers at each end
 
-SINK_W        = 60           # a-sink and b-sink, each
-SINK_L        = 1
-SINK_FINGERS  = 6            # even
+SINK_A_W      = 100          # a sink
+SINK_A_FINGERS = 10          # even
+SINK_B_W      = 120          # b sink
+SINK_B_FINGERS = 12          # even
+SINK_L        = 2
 CASC_W        = 10.5
 CASC_L        = 0.15
 CASC_FINGERS  = 2            # even
 
-CF_SIDE       = 19.1
+CF_SIDE       = 30
 
 # ------------------------------------------------------------------------------
 # Drawing rules (um)
@@ -278,6 +290,11 @@ def tap(kind, x1, y1, x2, y2, contacts=True):
         cuts("mcon", x1 + TAP_INSET, y1 + TAP_INSET, x2 - TAP_INSET, y2 - TAP_INSET)
 
 
+def pocket_tap(x1, y1, x2, y2):
+    """A p-tap strip inside the pocket, on node a."""
+    tap("p", x1, y1, x2, y2)
+
+
 def tap_ring(kind, x1, y1, x2, y2):
     """A ring of tap strips whose outer edge is the given box."""
     tap(kind, x1, y1, x2, y1 + TAP)
@@ -352,7 +369,8 @@ def draw():
     bands = len(MF_UNITS)
     s_nets = [f"s{k + 1}" for k in range(bands)]
     assert MF_FINGERS % 2 == 0 and SW_FINGERS % 2 == 0 and MP_FINGERS % 2 == 0
-    assert SINK_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0
+    assert SINK_A_FINGERS % 2 == 0 and SINK_B_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0
+    assert abs(SINK_A_W / SINK_A_FINGERS - SINK_B_W / SINK_B_FINGERS) < 1e-9, "the sinks share one row"
 
     # ------------------------------------------------------------------
     # C_a sizes, two rows facing each other
@@ -365,14 +383,23 @@ def draw():
     # ------------------------------------------------------------------
     # Switch row, its tracks, MF tracks and MF row
     # ------------------------------------------------------------------
-    xb = ca_right + 1.5
-    sw_y = EDGE + I2N_W + BUS_GAP + BUS_H + POLY_SPACE + BUS_GAP + BUS_H + 0.03
+    # CF sits over a zone of its own at the left, which holds C_a and no
+    # third metal, so that the s lanes stay clear of its bottom plate.
+    cf_x = EDGE - 0.4
+    xb = max(ca_right, cf_x + CF_SIDE + 0.3) + 1.5
+    sw_y = EDGE + max(I2N_W) + BUS_GAP + BUS_H + POLY_SPACE + BUS_GAP + BUS_H + 0.03
     sw_columns, sw_gates = ["a"], []
     for k in range(bands):
         for _ in range(SW_UNITS[k] * SW_FINGERS // 2):
             sw_columns += [s_nets[k], "a"]
             sw_gates += [f"g{k + 1}"] * 2
     switch = mos("n", xb, sw_y, SW_W / SW_FINGERS, SW_L, sw_columns, sw_gates, bus="bottom")
+
+    # band 1 step switch on the left end, its gate joined to the g1 bus
+    jsw = mos("n", xb - 0.3 - (JSW_L + 2 * SD), sw_y, JSW_W, JSW_L, ["ji", "a"], ["g1"], bus="bottom")
+    jsw_bus = jsw.segment("g1")
+    box("poly", jsw.gate_x(0), jsw_bus["yc"] - BUS_H / 2, switch.gate_x(0) + SW_L, jsw_bus["yc"] + BUS_H / 2)
+    hbar("m1", jsw.centres[1], switch.centres[0], sw_y + JSW_W / 2, 0.26)
 
     sw_tracks = tracks(["a"] + s_nets, switch.top + 0.55)
     mf_tracks = tracks(s_nets + ["vdd"], max(sw_tracks.values()) + 0.6)
@@ -401,11 +428,30 @@ def draw():
         assert x1 + 0.585 + 0.13 <= segment["x2"] + 1e-9, f"driver {k + 1} misses its switch gate bus"
         driver_x.append(x1)
         x = x1
+    # The top row (MP, cascode, sinks) widens the pocket where it is longer
+    mp_columns, mp_gates = ["vdd"], []
+    for _ in range(MP_DUMMIES):
+        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
+    for _ in range(MP_FINGERS // 2):
+        mp_columns += ["b", "vdd"]
+        mp_gates += ["a", "a"]
+    for _ in range(MP_DUMMIES):
+        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
+    sink_columns, sink_gates = ["vss"], []
+    for unit in interleave(SINK_A_FINGERS // 2, SINK_B_FINGERS // 2):
+        sink_columns += ["a" if unit == "a" else "bs", "vss"]
+        sink_gates += ["nbias", "nbias"]
+    casc_columns = ["bs"] + ["b", "bs"] * (CASC_FINGERS // 2)
+    sink_width = len(sink_gates) * SINK_L + len(sink_columns) * SD
+    casc_width = CASC_FINGERS * CASC_L + len(casc_columns) * SD
+    mp_width = len(mp_gates) * MP_L + len(mp_columns) * SD
+    top_row = mp_width + 1.64 + casc_width + 0.77 + sink_width
+
     block_right = max(switch.right, mf.right, driver_x[-1] + CELL_PITCH)
-    a_riser = block_right + 0.6
+    a_riser = max(block_right + 0.6, 2.6 + top_row - 0.6)
     pw = a_riser + 0.5 + EDGE
     ca_shared = EDGE + 2 * ca_w + 2 * BUS_GAP + BUS_H
-    ph = max(mf.segment("b")["yc"] + 0.18 + 2.2, ca_shared + 0.34 + 2.06)
+    ph = max(mf.segment("b")["yc"] + 0.18 + 2.2, ca_shared + 0.34 + 2.06, CF_SIDE + 1.855 + 0.4 + 1.0)
     box("dnwell", 0, 0, pw, ph)
     ring = db.Region(db.Box(nm(-NW_OUT), nm(-NW_OUT), nm(pw + NW_OUT), nm(ph + NW_OUT)))
     shapes["nwell"] += ring - db.Region(db.Box(nm(NW_IN), nm(NW_IN), nm(pw - NW_IN), nm(ph - NW_IN)))
@@ -444,7 +490,6 @@ def draw():
     # ------------------------------------------------------------------
     # CF over C_a, bottom plate on a through the top p-well ring
     # ------------------------------------------------------------------
-    cf_x = ca_right - 0.3 - CF_SIDE
     cf_y = ph - ring_p - 0.1 - 0.3 - CF_SIDE
     mim(cf_x, cf_y, CF_SIDE, 0.3, ph - ring_p + 0.25 - cf_y - CF_SIDE)
 
@@ -492,7 +537,7 @@ def draw():
         g, gb, s, sel = f"g{k + 1}", f"gb{k + 1}", s_nets[k], f"sel{k + 1}"
 
         # second inverter NMOS in the pocket
-        i2n = mos("n", x1, EDGE, I2N_W, DRIVER_L, ["a", g], [gb], bus="top", pads={gb: x1 + 0.115})
+        i2n = mos("n", x1, EDGE, I2N_W[k], DRIVER_L, ["a", g], [gb], bus="top", pads={gb: x1 + 0.115})
         i2n.strip(0, ring_p)
         vbar("m1", xr, i2n.y + 0.02, sw_y - BUS_GAP - BUS_H / 2, STRIP)
         pad_y = i2n.segment(gb)["yc"]
@@ -500,15 +545,22 @@ def draw():
         # The npc of this pad and of the switch gate bus meet corner to
         # corner, which the deck flags, so one box joins them.
         box("npc", x1 - 0.07, pad_y, x1 + 0.9, sw_y - BUS_GAP - BUS_H / 2)
-        mid = i2n.y + I2N_W / 2
+        mid = i2n.y + I2N_W[k] / 2
         hbar("m1", xr, xg, mid, 0.26)
         via1(xg, mid, lower="h", upper="v")
 
         # PMOS in the n-well below the ring
-        i2p = mos("p", x1, -0.2 - I2P_W, I2P_W, DRIVER_L, ["vdd", g], [gb], bus="bottom", pads={gb: x1 + 0.615})
-        tie = mos("p", x1, i2p.y - STACK_GAP - TIE_W, TIE_W, DRIVER_L, ["vdd", s], [g], bus="bottom",
+        i2p = mos("p", x1, -0.2 - I2P_W[k], I2P_W[k], DRIVER_L, ["vdd", g], [gb], bus="bottom", pads={gb: x1 + 0.615})
+        tie = mos("p", x1, -0.2 - max(I2P_W) - STACK_GAP - TIE_W, TIE_W, DRIVER_L, ["vdd", s], [g], bus="bottom",
                   pads={g: x1 + 0.615})
         i1p_top = tie.y - STACK_GAP
+
+        # Latch-up taps: an n-tap beside the tall tie, a p-tap under the
+        # switch bus, each within the 15 um that the deck allows.
+        tap("n", x1 + 2.45, tie.y, x1 + 2.86, -0.3)
+        vbar("m1", x1 + 2.655, -0.4, ring_n, 0.26)
+        pocket_tap(x1 + 2.45, ring_p + TAP / 2, x1 + 2.86, sw_y - BUS_GAP - BUS_H - 0.3)
+        box("m1", x1 + 2.51, ring_p, x1 + 2.8, ring_p + TAP)
         i1n_top = i1p_top - I1P_W - SEL_GAP
         i1p = mos("p", x1, i1p_top - I1P_W, I1P_W, DRIVER_L, ["vdd", gb], [sel], bus="bottom",
                   pads={sel: x1 + 0.115})
@@ -520,7 +572,7 @@ def draw():
         vbar("m1", xr, i1n.y + 0.02, i1p.top - 0.02, STRIP)
 
         # stubs to the lanes
-        y = i2p.y + I2P_W / 2
+        y = i2p.y + I2P_W[k] / 2
         hbar("m1", xr, xg, y, 0.26)
         via1(xg, y, lower="h", upper="v")
         y = i2p.segment(gb)["yc"]
@@ -551,42 +603,89 @@ def draw():
         nwell_bottom = min(nwell_bottom, i1p.y - 0.3)
         drivers.append((i1n, i1p, x1))
 
-    box("nwell", driver_x[0] - 1.0, nwell_bottom, driver_x[-1] + CELL_PITCH, 0)
+    box("nwell", driver_x[0] - 1.0, nwell_bottom, driver_x[-1] + CELL_PITCH + 0.3, 0)
+
+    # more p-taps under the switch bus where the drivers leave room
+    tap_x = [x + 2.45 for x in driver_x] + [switch.right + 0.5]
+    for left, right in zip(tap_x[:-1], tap_x[1:]):
+        free = [x for x in driver_x if left < x < right]
+        stop = min(free) - 0.8 if free else right - 0.8
+        count = int((stop - left) / 6.0)
+        for i in range(1, count + 1):
+            x = left + i * (stop - left) / (count + 1)
+            pocket_tap(x, ring_p + TAP / 2, x + TAP, sw_y - BUS_GAP - BUS_H - 0.3)
+            box("m1", x + 0.06, ring_p, x + TAP - 0.06, ring_p + TAP)
+
+    # ------------------------------------------------------------------
+    # Band 1 current step under the CF zone
+    # ------------------------------------------------------------------
+    # xjp and xinj hang from the n-well ring, xjn sits below them in the
+    # substrate with its drain straight under the diode.
+    inj_w = INJ_W / INJ_FINGERS
+    step_y = -0.2 - max(inj_w, JP_W)
+    jp_pad = 1.5 + SD + JP_L / 2
+    diode = mos("p", 1.5, step_y, JP_W, JP_L, ["jp", "vdd"], ["jp"], bus="bottom", pads={"jp": jp_pad})
+    inj_columns = ["vdd"] + ["ji", "vdd"] * (INJ_FINGERS // 2) + ["ji"] * (INJ_FINGERS % 2)
+    inject = mos("p", diode.right + 0.6, step_y, inj_w, INJ_L, inj_columns, ["jp"] * INJ_FINGERS, bus="bottom")
+    assert inject.right + 1.5 < driver_x[0] - 1.0, "the band 1 step is wider than the CF zone"
+    for device in (diode, inject):
+        for i, net in enumerate(device.columns):
+            if net == "vdd":
+                device.strip(i, ring_n)
+    jp_y = diode.segment("jp")["yc"]
+    diode.strip(0, jp_y)
+    hbar("m1", diode.centres[0], inject.segment("jp")["x2"], jp_y, 0.26)
+    step_well = jp_y - BUS_H / 2 - 0.3
+    box("nwell", 1.0, step_well, driver_x[0] - 1.0, 0)
+
+    jn_top = step_well - 0.6
+    jn_pad = 1.5 + SD + JN_L / 2
+    mirror = mos("n", 1.5, jn_top - JN_W, JN_W, JN_L, ["jp", "vss"], ["nbias"], bus="top", pads={"nbias": jn_pad})
+    mirror.strip(0, jp_y)
+
+    # ji up into the pocket to the step switch
+    ji_x = jsw.x - 0.5
+    ji_low = inject.y + inj_w / 2
+    ji_high = jsw.top + 0.4
+    for i, net in enumerate(inject.columns):
+        if net == "ji":
+            via1(inject.centres[i], ji_low)
+    ji_xs = [inject.centres[i] for i, net in enumerate(inject.columns) if net == "ji"]
+    hbar("m2", min(ji_xs) - 0.13, ji_x + 0.13, ji_low, 0.26)
+    vbar("m2", ji_x, ji_low - 0.13, ji_high + 0.13, 0.26)
+    jsw.strip(0, ji_high + 0.18)
+    via1(jsw.centres[0], ji_high)
+    hbar("m2", ji_x - 0.13, jsw.centres[0] + 0.18, ji_high, 0.26)
 
     # ------------------------------------------------------------------
     # MP, the b cascode and the sinks above the pocket
     # ------------------------------------------------------------------
     # MP sits in the n-well over C_a, the cascode and the sinks in the
     # substrate over the MF block, and the sinks end at the a riser.
-    mp_columns, mp_gates = ["vdd"], []
-    for _ in range(MP_DUMMIES):
-        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
-    for _ in range(MP_FINGERS // 2):
-        mp_columns += ["b", "vdd"]
-        mp_gates += ["a", "a"]
-    for _ in range(MP_DUMMIES):
-        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
-    sink_columns, sink_gates = ["vss"], []
-    for unit in interleave(SINK_FINGERS // 2, SINK_FINGERS // 2):
-        sink_columns += ["a" if unit == "a" else "bs", "vss"]
-        sink_gates += ["nbias", "nbias"]
-    casc_columns = ["bs"] + ["b", "bs"] * (CASC_FINGERS // 2)
-
     sink_tracks = tracks(["a", "bs", "vss"], ph + 0.1)
     sink_y = sink_tracks["vss"] + 0.55
-    sink_width = len(sink_gates) * SINK_L + len(sink_columns) * SD
-    casc_width = CASC_FINGERS * CASC_L + len(casc_columns) * SD
-    mp_width = len(mp_gates) * MP_L + len(mp_columns) * SD
     sink_x = a_riser + 0.6 - sink_width
     casc_x = sink_x - 0.77 - casc_width
     mp_x = casc_x - 1.64 - mp_width
-    assert mp_x >= 2.6, "MP, the cascode and the sinks are wider than the pocket"
+    assert mp_x >= 2.6 - 1e-6, "MP, the cascode and the sinks are wider than the pocket"
 
     mp = mos("p", mp_x, ph + 0.55, MP_W / MP_FINGERS, MP_L, mp_columns, mp_gates, bus="top")
     casc = mos("n", casc_x, sink_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns, ["ncasc"] * CASC_FINGERS, bus="top")
-    sink = mos("n", sink_x, sink_y, SINK_W / SINK_FINGERS, SINK_L, sink_columns, sink_gates, bus="top")
+    sink = mos("n", sink_x, sink_y, SINK_A_W / SINK_A_FINGERS, SINK_L, sink_columns, sink_gates, bus="top")
     label("m1", "ncasc", casc.segment("ncasc")["x1"] + 0.2, casc.segment("ncasc")["yc"])
     label("m1", "nbias", sink.segment("nbias")["x1"] + 0.2, sink.segment("nbias")["yc"])
+
+    # nbias down the left edge to the band 1 step mirror
+    nbias_bus = sink.segment("nbias")
+    nbias_x = -1.0
+    nbias_y = nbias_bus["yc"] + 0.8
+    via1(nbias_bus["x1"] + 0.2, nbias_bus["yc"], lower="h", upper="v")
+    vbar("m2", nbias_bus["x1"] + 0.2, nbias_bus["yc"], nbias_y + 0.13, 0.26)
+    hbar("m2", nbias_x - 0.13, nbias_bus["x1"] + 0.33, nbias_y, 0.26)
+    mirror_y = mirror.segment("nbias")["yc"]
+    vbar("m2", nbias_x, mirror_y - 0.13, nbias_y + 0.13, 0.26)
+    via1(jn_pad, mirror_y, lower="h")
+    hbar("m2", nbias_x - 0.13, jn_pad + 0.18, mirror_y, 0.26)
 
     # MP drains on the b track, sources on the n-well ring
     b_track = ph + 0.1
@@ -653,13 +752,14 @@ def draw():
     # Substrate ring on vss
     # ------------------------------------------------------------------
     outer = db.Box()
-    for name in KINDS + ["nwell", "poly", "li", "m1"]:
+    for name in KINDS + ["nwell", "poly", "li", "m1", "m2"]:
         outer += shapes[name].bbox()
     margin = 0.6
     ox1, oy1 = outer.left / 1000 - margin - TAP, outer.bottom / 1000 - margin - TAP
     ox2, oy2 = outer.right / 1000 + margin + TAP, outer.top / 1000 + margin + TAP
     tap_ring("p", ox1, oy1, ox2, oy2)
     label("m1", "vss", ox1 + TAP / 2, (oy1 + oy2) / 2)
+    mirror.strip(1, oy1 + TAP / 2)
 
     for net, y in sink_tracks.items():
         xs = [sink.centres[i] for i, n in enumerate(sink.columns) if n == net]
