@@ -6,7 +6,7 @@
 
 Each corner gets its own `signoff sim` run and folder. The saturation margins
 probe devices by name, so they run on the schematic at every corner, the
-locked ones too. The tables are signoff's own (spec/table.md), copied into
+corners of CI too. The tables are signoff's own (spec/table.md), copied into
 reStructuredText with no figure changed.
 """
 
@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-LIMITS = "signoff/biquad.limits.toml"
+CI_CONFIGS = ["signoff/biquad.limits.toml", "signoff/biquad.toml"]
 BENCHES = ["ac", "thd", "psrr", "step", "startup"]
 MARGIN_BENCH = "margins"
 OUT = Path("build/crossings")
@@ -111,15 +111,15 @@ def section(title: str, text: str, error: str, keep: list[str]) -> tuple[str, bo
 
 def main() -> int:
     crossings = corners_of(ROOT / CONFIG)
-    locked = corners_of(ROOT / LIMITS)
-    if not crossings or not locked:
+    ci_corners = [corner for path in CI_CONFIGS for corner in corners_of(ROOT / path)]
+    if not crossings or not ci_corners:
         print("crossings: no corners found", file=sys.stderr)
         return 1
     jobs = int(os.environ.get("JOBS", "4"))
 
     jobs_list = [(BENCHES, corner["name"], OUT / corner["name"], False) for corner in crossings]
     jobs_list += [([MARGIN_BENCH], corner["name"], OUT / f"margins_{corner['name']}", True)
-                  for corner in locked + crossings]
+                  for corner in ci_corners + crossings]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs_list))
 
@@ -159,11 +159,11 @@ def main() -> int:
         "",
         "VDS minus VDSAT of every biased analog device of the IP (the margins",
         "bench, codes 0 and 5, on the schematic because it probes devices by",
-        "name), at the locked corners and the crossings.",
+        "name), at the corners of CI and the crossings.",
         "",
     ]
     offset = len(crossings)
-    for index, corner in enumerate(locked + crossings):
+    for index, corner in enumerate(ci_corners + crossings):
         part, good = section(f"2.{index + 1} {corner['name']} ({describe(corner)})",
                              *results[offset + index], keep)
         text.append(part)

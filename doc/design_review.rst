@@ -222,3 +222,82 @@ marked extracted from the whole run quoted in README.
      - No change. The step bench prints the peak excursion about the new
        value as code_peak_ua (90.5 uA at tt on the first cut's schematic).
      - step bench, stated in the datasheet.
+
+4. Review of the changed plan
+-----------------------------
+
+The change of architecture (band 1 current step, MP W=120 L=1, the new band
+plan and ncasc line, and the preceding section as the bench's source) was
+reviewed by a reviewer who had no part in it and was given only the
+specification and the changed plan. It built its own netlist from the plan's
+sizes, ran 30 combinations of process, temperature and supply, and reported
+the findings below. The review ran while the changed core was being drawn,
+and its findings were taken into the runs before the drawn core was merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Supply rejection comes from the arrangement. One section alone gave
+       24.6 to 28.2 dB on the first cut's core, the tone on the IP's own
+       supply 8 to 11 dB, and two identical preceding sections 25.5 to
+       29.3 dB. The locked figure relies on the supply currents of two
+       adjacent sections cancelling through (1 + H_bp).
+     - Blocks supply_rejection outside this arrangement
+     - No change in this release. The bench keeps the arrangement of a strip
+       whose sections share vdd, and psrr_ip_db is printed beside the locked
+       figure with its own stretch row. The datasheet states all the
+       figures with their conditions. An IP that meets 30 dB on its own is
+       open work, listed in signoff/pending.
+     - psrr bench, rows supply_rejection and supply_rejection_ip.
+   * - 2
+     - The ncasc line's replica diode runs at three times MP's current
+       density and its W=0.6 diode tracks the W=10.5 cascode poorly. In the
+       reviewer's netlist the b sink left saturation at sf, 1.62 V.
+     - Could block function and output_dc at sf
+     - Checked in the project's netlist, where narrow PMOS devices have a
+       lower threshold. The replica sits 23 mV above node a at fs_hot, and
+       the b sink keeps 0.071 V at sf_cold, the least of every device and
+       corner (schematic margins bench). No change.
+     - margins bench (row saturation_margin) and ac bench (output_dc) at
+       the crossings.
+   * - 3
+     - MP's headroom is worst at code 4 (MF2, two units without the current
+       step), not code 5.
+     - Costs margin
+     - The margins bench now runs codes 0, 4 and 5. MP keeps 0.074 V at
+       fs_hot, code 4 (schematic).
+     - margins bench at every corner and crossing.
+   * - 4
+     - Q of code 5 below 1.5 at 18 of 30 corners.
+     - Stretch row only
+     - No change. Printed as unmet with its best figure.
+     - ac bench, stretch row q_low.
+   * - 5
+     - THD shown only at ff_cold, code 0. The reviewer's netlist gave 3.04%
+       at code 0, sf, 1.62 V.
+     - Can block thd_top
+     - THD is run at both codes at every locked corner and at every
+       crossing, sf included.
+     - thd bench in CI and in the crossing runs.
+   * - 6
+     - The copy stays saturated only with a short cascode (L=0.15). At
+       L=0.5 or more it enters triode.
+     - Costs output DC
+     - The copy cascode is W=100 L=0.15 and is stated in the datasheet.
+       Its margin is printed by the margins bench.
+     - margins bench, ac bench (output_dc).
+
+The reviewer found sound the corner naming (fs is slow NMOS and fast PMOS
+in this kit), the a sink's headroom at ss, 1.62 V, -20 C (0.105 V), the
+switch drop (5.6 to 7.5 mV), the current step's off-state leakage (51 pA)
+and its matching (about 0.3% of the code 4 to 5 step), the step's share of
+output noise at code 5 (6.1%), band changes through every code with a 2 ns
+break-before-make gap (settled in 20 to 50 ns), start-up with fast and slow
+supply ramps at four corners, and power (1.65 mW at tt in its netlist).
