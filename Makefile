@@ -79,7 +79,7 @@ readme:
 
 # Response of codes 0 to 5 at typical, needs matplotlib
 plot: filter
-	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, schematic" doc/response_tt.png
+	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, extracted core" doc/response_tt.png
 
 clean:
 	rm -rf build

@@ -159,3 +159,24 @@ drawn. Figures name their runs and corners.
    of the circuit. A single section with no preceding one gave 24.6 to
    28.2 dB and two preceding sections 25.5 to 29.3 dB (schematic, first
    cut's core). The datasheet states these conditions beside the figure.
+
+5.7 Q of the bottom band
+   Least Q over the codes stays under the 1.5 of the stretch row at code 5.
+   A larger C_a (two units) raised code 5's Q to 1.6 to 1.7 but put THD at
+   2.9% at ff_cold, less injected current raised it but shrank the step
+   from code 4 to code 5, and the final sizes give 1.34 at ss_hot on the
+   schematic and 1.41 at ff_hot_lv_caphigh on the extracted core (crossing
+   run). The row is printed as unmet.
+
+5.8 MF units drawn as two fingers
+   A common-centroid row of single-finger units needs adjacent pairs of one
+   band on each source column, which bands of 2, 2 and 3 units cannot give
+   without breaks in the diffusion. Each unit is drawn as two fingers of
+   W=5 and the schematic states nf=2, which moves the unit to the next lower
+   model bin. At tt on the schematic the least Q fell from 1.50 to 1.46.
+
+5.9 Latch-up taps
+   The first drawing of the changed core failed Magic's 15 um latch-up
+   rules (103 and 24 places) under the long switch and tie rows. Strips of
+   p-taps under the switch bus and an n-tap strip beside each tie fixed it.
+
