@@ -180,3 +180,14 @@ drawn. Figures name their runs and corners.
    rules (103 and 24 places) under the long switch and tie rows. Strips of
    p-taps under the switch bus and an n-tap strip beside each tie fixed it.
 
+5.10 Band plan
+   The steps of f0 were made near even in log by the unit counts. Units of
+   W=9 with counts 2, 3, 4, 6, 9 and 16 gave a least step of 4.5%. Units of
+   W=10 with the same counts and strong ties left the top step at 2.5 to
+   4.0% and the ratio at 1.32, and a top band of 18 units at 3.1 to 5.4%,
+   because gm flattens in weak inversion at the top. With the band 1
+   current step, counts 2, 2, 3, 4, 7 and 16 gave 4.3%, and 2, 2, 3, 4, 6
+   and 16 gave 5.06% with a ratio of at least 1.397 (schematic, locked
+   corners and crossings). On the extracted core the least step is 4.95%
+   at ff_cold, so the stretch row band_step stays unmet.
+

@@ -171,9 +171,10 @@ marked extracted from the whole run quoted in README.
      - Blocks function, output_dc
      - MP W=120 L=1 (higher VSG), MF units of W=10 with band 1 of two units,
        a 60 uA current step into node a while band 1 is selected, and an
-       ncasc line on a replica of node a with a gate line of its own. MP
-       keeps 0.099 V at fs_hot, code 5, and every biased device at least
-       0.062 V at the locked corners and crossings (schematic).
+       ncasc line on a replica of node a with a gate line of its own. Every
+       biased device keeps at least 0.070 V at the corners of CI and the
+       crossings, the least being MP at fs_hot, code 4 (schematic margins
+       bench, crossing run of 2026-12-24).
      - margins bench with the row saturation_margin (at least 50 mV) in
        `make margins` and `make crossings`, ac bench (function, output_dc)
        at every corner in CI.
@@ -195,8 +196,9 @@ marked extracted from the whole run quoted in README.
        17.2% at tt.
      - Costs function
      - MF1 to MF6 hold 2, 2, 3, 4, 6 and 16 units of W=10 L=0.35, and
-       band 1 is separated from band 2 by the current step. Steps 5.2 to
-       8.7% at tt, 4.9% worst at ff_cold (schematic).
+       band 1 is separated from band 2 by the current step. Steps 5.3 to
+       8.7% at tt and 4.95% worst at ff_cold (extracted core, whole run of
+       2026-12-24).
      - ac bench, stretch row band_step (at least 5%).
    * - 4
      - f0 spread 1.49% against a budget of 0.6%.
@@ -206,21 +208,24 @@ marked extracted from the whole run quoted in README.
        the sinks 0.20%, MP with its copy 0.24% and the source stage's
        replica 0.19%. MF, switches, CF and C_a showed none. The reference
        became W=8 L=2 and the sinks 10 and 12 fingers of W=10 L=2, for
-       0.63% (schematic, 30 samples, tt).
+       0.63% on the schematic and 0.84% with the extracted core (30
+       samples, tt, whole run of 2026-12-24).
      - mismatch bench, row f0_spread.
    * - 5
      - THD margin of 2% at ff_cold (2.94% against 3%).
      - Costs margin
      - Checked after every change above that moved MF's or MP's current
-       density. 2.78% at ff_cold and 2.59% at ff, 1.62 V, 85 C
-       (schematic).
+       density. 2.82% at ff_cold (extracted core, whole run) and 2.84% at
+       ff, 1.62 V, 85 C (crossing run), both of 2026-12-24.
      - thd bench at every corner in CI, and at the crossings.
    * - 6
      - A band change from code 0 to code 5 sends a 94 uA peak into the next
        section, and no figure showed it.
      - Datasheet only
      - No change. The step bench prints the peak excursion about the new
-       value as code_peak_ua (90.5 uA at tt on the first cut's schematic).
+       value as code_peak_ua, 90.5 uA at tt on the first cut's schematic
+       and 158 uA with the current step and the larger CF (extracted core,
+       whole run of 2026-12-24).
      - step bench, stated in the datasheet.
 
 4. Review of the changed plan
