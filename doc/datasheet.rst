@@ -26,7 +26,7 @@ where MP's intrinsic gate-to-drain transcapacitance subtracts from C_b in the
 damping term. The core (MF bank, switches and drivers, CF, C_a, MP and the
 sinks) is drawn and every bench simulates its extracted netlist. The bias
 block, the output mirror and the decoder stay schematic. The results at every
-corner are in the results table of README.md.
+corner are in the results table of the README, section 3.
 
 2. Operating conditions
 -----------------------

@@ -6,10 +6,12 @@ Design review
 =============
 
 The architecture was reviewed twice by reading and hand calculation, with no
-simulation, before the first circuit was written. Each finding below is kept
-with its failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. Figures quoted here come from the schematic
-netlists of all blocks, in the runs named beside them.
+simulation, before the first circuit was written (sections 1 and 2). The
+first cut was then reviewed by running it beyond the corners of CI
+(section 3), and the changed plan was reviewed once more by a reviewer with
+its own netlist (section 4). Each finding is kept with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. Each figure names its run and its netlist.
 
 1. First review
 ---------------
