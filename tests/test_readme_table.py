@@ -45,3 +45,21 @@ def test_missing_table_fails(tmp_path):
     script = ROOT / "doc" / "readme_table.py"
     result = subprocess.run([sys.executable, str(script), str(tmp_path / "none.md"), str(readme)])
     assert result.returncode != 0
+
+
+def test_datasheet_gets_a_list_table():
+    datasheet = f"head\n{readme_table.RST_BEGIN}\nold\n{readme_table.RST_END}\ntail\n"
+    result = readme_table.replace_rst_section(datasheet, TABLE)
+    assert "old" not in result
+    assert "   * - power\n     - at most 2\n     - 1.85" in result
+    assert result.startswith("head\n") and result.endswith("\ntail\n")
+
+
+def test_ragged_table_fails():
+    with pytest.raises(ValueError):
+        readme_table.list_table("| Row | Limit |\n|---|---|\n| power | at most 2 | 1.85 |\n")
+
+
+def test_datasheet_without_markers_fails():
+    with pytest.raises(ValueError):
+        readme_table.replace_rst_section("no markers\n", TABLE)
