@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run margins crossings pytest test readme plot clean
+.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run model margins crossings pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -55,6 +55,11 @@ signoff: check-decoder layout
 # No row reads these figures, so the whole run leaves the bench out.
 core-run:
 	$(SIGNOFF) sim signoff/biquad.toml core
+
+# Model bench at typical: block runs, the filter in its fixture, .noise and
+# the model's figures beside the transistors'. Needs numpy and scipy.
+model:
+	$(SIGNOFF) sim signoff/biquad.toml model --corner tt
 
 # Saturation margins at every corner and crossing, on the schematic because the
 # bench probes devices by name
