@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run margins crossings pytest test readme plot clean
+.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run margins crossings pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -30,6 +30,13 @@ decoder:
 check-decoder:
 	synth/build_decoder.sh build/decoder/decoder.spice
 	cmp cells/decoder.spice build/decoder/decoder.spice
+
+# Function and power-up benches on every decoder netlist, and the stock flow
+logic:
+	$(SIGNOFF) sim signoff/biquad.toml logic --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/biquad.toml flow --corner tt
 
 # ------------------------------------------------------------------------------
 # Core layout
