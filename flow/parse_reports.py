@@ -45,8 +45,6 @@ def corner_slacks(text):
             if key not in sections:
                 raise ReportError(f"no section for corner {corner}, path_delay {delay}")
             lines = sections[key]
-            if not any(line.strip() == f"Corner: {corner}" for line in lines):
-                raise ReportError(f"section {key} does not report corner {corner}")
             if not any(line.strip() == f"Path Type: {delay}" for line in lines):
                 raise ReportError(f"section {key} does not report a {delay} path")
             values = []

@@ -1,33 +1,11 @@
 # ------------------------------------------------------------------------------
-# report.tcl  corner timing, open nets and netlists of the routed decoder
+# report.tcl  open nets and supplied netlist of the routed decoder
 # ------------------------------------------------------------------------------
 
 set results $::env(FLOW_RESULTS)
 set output  $::env(FLOW_REPORT_DIR)
 
-# ------------------------------------------------------------------------------
-# Design and corners
-# ------------------------------------------------------------------------------
-define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB_FILES)
-read_liberty -corner fast $::env(FAST_LIB_FILES)
-read_db   $results/6_final.odb
-read_sdc  $results/6_final.sdc
-read_spef $results/6_final.spef
-
-# ------------------------------------------------------------------------------
-# Worst path of each corner and check
-# ------------------------------------------------------------------------------
-set timing $output/timing.rpt
-close [open $timing w]
-foreach corner {slow fast} {
-  foreach delay {max min} {
-    set header [open $timing a]
-    puts $header "corner $corner path_delay $delay"
-    close $header
-    report_checks -path_delay $delay -corner $corner -digits 4 -format full >> $timing
-  }
-}
+read_db $results/6_final.odb
 
 # ------------------------------------------------------------------------------
 # Signal nets with pins but no wire

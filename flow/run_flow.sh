@@ -48,13 +48,31 @@ for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.v; do
     [[ -f "$results/$file" ]] || fail "flow wrote no $file"
 done
 
+# The slack figures are only meaningful with the 5% derate of the SDC
+for derate in "set_timing_derate -early 0.9500" "set_timing_derate -late 1.0500"; do
+    grep -qF "$derate" "$results/6_final.sdc" || fail "final SDC lacks '$derate'"
+done
+
 # ------------------------------------------------------------------------------
 # Corner timing and open nets
 # ------------------------------------------------------------------------------
+for corner in slow fast; do
+    liberty_variable="${corner^^}_LIB_FILES"
+    FLOW_CORNER="$corner" FLOW_LIBERTY="${!liberty_variable}" FLOW_RESULTS="$results" FLOW_REPORT_DIR="$work" \
+        openroad -exit -no_init -threads 1 "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 \
+        || fail "timing of the $corner corner failed, see $work/timing_$corner.log"
+    if grep -q '^\[ERROR' "$work/timing_$corner.log"; then
+        fail "timing of the $corner corner has errors, see $work/timing_$corner.log"
+    fi
+done
+cat "$work/timing_slow.rpt" "$work/timing_fast.rpt" > "$work/timing.rpt"
+
 FLOW_RESULTS="$results" FLOW_REPORT_DIR="$work" \
     openroad -exit -no_init -threads 1 "$root/flow/report.tcl" > "$work/report.log" 2>&1 \
-    || fail "timing report failed, see $work/report.log"
-grep -q '^\[ERROR' "$work/report.log" && fail "timing report has errors, see $work/report.log"
+    || fail "routing report failed, see $work/report.log"
+if grep -q '^\[ERROR' "$work/report.log"; then
+    fail "routing report has errors, see $work/report.log"
+fi
 cp "$results/6_final.v" "$work/decoder_final.v"
 mv "$work/6_final_pg.v" "$work/decoder_final_pg.v"
 elapsed=$(( $(date +%s) - start ))

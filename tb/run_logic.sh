@@ -5,7 +5,6 @@
 set -euo pipefail
 
 work="${1:-${SIGNOFF_DIR:-build/logic}}"
-root="$(pwd)"
 kit_verilog="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 # ------------------------------------------------------------------------------

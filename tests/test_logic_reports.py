@@ -34,19 +34,19 @@ def test_captured_report_gives_each_corner():
     assert slacks == {
         ("slow", "max"): pytest.approx(8.4076, abs=1e-6),
         ("slow", "min"): pytest.approx(1.1056, abs=1e-6),
-        ("fast", "max"): pytest.approx(9.4302, abs=1e-6),
-        ("fast", "min"): pytest.approx(0.3926, abs=1e-6),
+        ("fast", "max"): pytest.approx(9.4277, abs=1e-6),
+        ("fast", "min"): pytest.approx(0.3955, abs=1e-6),
     }
 
 
 def test_captured_report_worst():
     setup, hold = parse_reports.worst_slacks(parse_reports.corner_slacks(TIMING))
     assert setup == pytest.approx(8.4076, abs=1e-6)
-    assert hold  == pytest.approx(0.3926, abs=1e-6)
+    assert hold  == pytest.approx(0.3955, abs=1e-6)
 
 
 def test_violated_slack_keeps_its_sign():
-    text = with_slack(TIMING, "0.3926", "-0.0250")
+    text = with_slack(TIMING, "0.3955", "-0.0250")
     setup, hold = parse_reports.worst_slacks(parse_reports.corner_slacks(text))
     assert hold == pytest.approx(-0.025, abs=1e-6)
     assert setup == pytest.approx(8.4076, abs=1e-6)
@@ -61,7 +61,7 @@ def test_violated_slack_keeps_its_sign():
     ("3.7500", "2.5000", 2.5),
 ])
 def test_setup_takes_the_worse_corner(slow, fast, worst):
-    text = with_slack(with_slack(TIMING, "8.4076", slow), "9.4302", fast)
+    text = with_slack(with_slack(TIMING, "8.4076", slow), "9.4277", fast)
     setup, _ = parse_reports.worst_slacks(parse_reports.corner_slacks(text))
     assert setup == pytest.approx(worst, abs=1e-6)
 
@@ -71,7 +71,7 @@ def test_setup_takes_the_worse_corner(slow, fast, worst):
     ("0.6000", "0.2000", 0.2),
 ])
 def test_hold_takes_the_worse_corner(slow, fast, worst):
-    text = with_slack(with_slack(TIMING, "1.1056", slow), "0.3926", fast)
+    text = with_slack(with_slack(TIMING, "1.1056", slow), "0.3955", fast)
     _, hold = parse_reports.worst_slacks(parse_reports.corner_slacks(text))
     assert hold == pytest.approx(worst, abs=1e-6)
 
@@ -92,14 +92,20 @@ def test_section_without_slack_fails():
         parse_reports.corner_slacks(text)
 
 
-def test_section_of_wrong_corner_fails():
-    text = TIMING.replace("Corner: fast", "Corner: slow")
+def test_repeated_section_fails():
+    text = TIMING.replace("corner fast path_delay max", "corner slow path_delay max")
+    with pytest.raises(parse_reports.ReportError):
+        parse_reports.corner_slacks(text)
+
+
+def test_section_of_wrong_check_fails():
+    text = TIMING.replace("Path Type: min", "Path Type: max")
     with pytest.raises(parse_reports.ReportError):
         parse_reports.corner_slacks(text)
 
 
 def test_negative_slack_marked_met_fails():
-    text = TIMING.replace(" 9.4302   slack (MET)", " -9.4302   slack (MET)")
+    text = TIMING.replace(" 9.4277   slack (MET)", " -9.4277   slack (MET)")
     with pytest.raises(parse_reports.ReportError):
         parse_reports.corner_slacks(text)
 
@@ -162,7 +168,7 @@ def test_command_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert status == 0
     assert "setup_slack_ns = 8.4076" in lines
-    assert "hold_slack_ns = 0.3926" in lines
+    assert "hold_slack_ns = 0.3955" in lines
     assert "violations = 0" in lines
 
 
