@@ -3,9 +3,11 @@
 * ------------------------------------------------------------------------------
 * The band code is the global parameter code. Where next is 0 to 7, the code
 * pins move to it at time at, with 0.2 ns edges. References ramp with vdd over
-* the first microsecond where ramp=1, and are constant where ramp=0.
+* the first microsecond where ramp=1, and are constant where ramp=0. All three
+* references carry the global parameter iref (20 uA unless a run sets it).
 
 .func code_bit(value, bit) {floor(value/pow(2, bit)) - 2*floor(value/pow(2, bit + 1))}
+.param iref=20u
 
 * Fixture
 * The IP runs from vdd_ip, whose 0 V sense source stays in the deck. The source
@@ -14,13 +16,13 @@
 * output returns to a node held 1.1 V below vdd, near its input level, so that
 * it follows a supply tone. Source stage and load have their own references.
 .subckt fixture in out load vdd vdd_ip vss ramp=0 next=-1 at=1
-iref_ip     vdd_ip iref_ip     dc 20u pwl(0 {20u*(1 - ramp)} 1u 20u)
+iref_ip     vdd_ip iref_ip     dc {iref} pwl(0 {iref*(1 - ramp)} 1u {iref})
 xdut        in out iref_ip dut2 dut1 dut0 vdd_ip vss biquad
 
-iref_source vdd    iref_source dc 20u pwl(0 {20u*(1 - ramp)} 1u 20u)
+iref_source vdd    iref_source dc {iref} pwl(0 {iref*(1 - ramp)} 1u {iref})
 xsource     source_in in iref_source dut2 dut1 dut0 vdd vss biquad
 
-iref_load   vdd    iref_load   dc 20u pwl(0 {20u*(1 - ramp)} 1u 20u)
+iref_load   vdd    iref_load   dc {iref} pwl(0 {iref*(1 - ramp)} 1u {iref})
 xload       load load_out iref_load dut2 dut1 dut0 vdd vss biquad
 vterm       vdd    load_out    1.1
 
