@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run margins crossings pytest test readme plot clean
+.PHONY: all filter decoder check-decoder layout layout-plot signoff core-run margins crossings thd-sweep iref-sweep pytest test readme plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -64,6 +64,14 @@ margins:
 # Every bench once at each crossing, recorded in doc/crossings.rst
 crossings:
 	$(PYTHON) doc/crossings.py
+
+# THD against input amplitude at tt and ff_cold, recorded in doc/thd_amplitude.rst
+thd-sweep: layout
+	$(PYTHON) doc/sweep_thd.py
+
+# f0, Q and gain of codes 0 to 5 against iref at tt, recorded in doc/f0_iref.rst
+iref-sweep: layout
+	$(PYTHON) doc/sweep_iref.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
