@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run model margins crossings thd-sweep iref-sweep pytest test readme plot clean
+.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run model margins crossings thd-sweep iref-sweep pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -91,13 +91,26 @@ pytest:
 test: signoff core-run pytest
 
 # ------------------------------------------------------------------------------
-# Datasheet table
+# Datasheet tables and curves
 # ------------------------------------------------------------------------------
-# Copies the table of the last whole run into README.md
-readme:
-	$(PYTHON) doc/readme_table.py build/signoff/biquad/spec/table.md README.md
+# Both read the last whole run (RUN) and the crossing run; the curves need
+# matplotlib.
+RUN          ?= build/signoff/biquad/spec
+RUN_NAME     ?= whole run of $(shell date +%F)
+CROSSING_RUN ?= crossing run of $(shell date +%F)
 
-# Response of codes 0 to 5 at typical, needs matplotlib
+# Copies the table of the last whole run into README.md and the datasheet
+readme:
+	$(PYTHON) doc/readme_table.py $(RUN)/table.md README.md doc/datasheet.rst
+
+datasheet: readme
+	$(PYTHON) doc/corner_table.py $(RUN) "$(RUN_NAME)" doc/f0_corners.rst doc/f0_corners.png
+	$(PYTHON) doc/plot_response.py $(RUN)/ac/tt "Bandpass response at tt, extracted core, $(RUN_NAME)" doc/response_tt.png
+	$(PYTHON) doc/plot_noise.py $(RUN)/model/tt/noise_density.csv "Output noise at code 0, tt, extracted core, $(RUN_NAME)" doc/noise_tt.png
+	$(PYTHON) doc/model_table.py $(RUN) "$(RUN_NAME)" doc/model_table.rst
+	$(PYTHON) doc/crossing_summary.py build/crossings "$(CROSSING_RUN)" doc/crossing_summary.rst
+
+# Response of codes 0 to 5 at typical from a run of the ac bench alone
 plot: filter
 	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, extracted core" doc/response_tt.png
 
