@@ -11,25 +11,58 @@ waif-biquad datasheet
 waif-biquad is a second-order current-mode bandpass filter for an IF strip in
 SKY130. A PMOS (MP) and one of six selectable NMOS devices (MF1 to MF6) form a
 gyrator resonator, and one MIM capacitor (CF) across the selected MF's gate
-and source dominates C_ab. The band is selected by a 3-bit code at a fixed
-bias current, so tuning comes from the gm of the selected MF. While band 1 is
+and source dominates C_ab. A 3-bit code selects the band at a fixed bias
+current, so tuning comes from the gm of the selected MF. While band 1 is
 selected, a current step of about 60 uA from vdd into the input node lowers
 MF1's current, which keeps MP out of triode when hot and separates band 1
 from band 2. The output is a cascoded copy of MP's drain current, balanced by
-a sink identical to the b sink.
+a sink identical to the b sink. The circuit has no op-amp, no current
+conveyor and no resistor.
 
-The response follows
+The blocks and their signals are shown below.
 
-    D(s) = s^2 (C_a (C_ab + C_b) + C_ab C_b) + s (gm_p C_ab + gm_f C_b) + gm_p gm_f
+::
 
-where MP's intrinsic gate-to-drain transcapacitance subtracts from C_b in the
-damping term. The core (MF bank, switches and drivers, CF, C_a, MP and the
-sinks) is drawn and every bench simulates its extracted netlist. The bias
-block, the output mirror and the decoder stay schematic. The results at every
-corner are in the results table of the README, section 3.
+    iref ---> [bias] ---nbias, ncasc, pcasc---+--------------------------+
+                                              |                          |
+    in -----> a --+--> [core] <---------------+              [outmirror] ---> out
+                  |     MP, MF1..MF6, CF, C_a, sinks              ^
+                  |     [switches] inside the core                |
+                  +-----------------------------------------------+  (gate line a)
+    code2..0 --> [decoder] --sel1..sel6--> [switches]
 
-2. Operating conditions
------------------------
+The response of the core follows
+
+::
+
+    D(s) = s^2 (C_a (C_ab + C_b) + C_ab C_b - C_ab C_t)
+         + s (gm_p C_ab + gm_f (C_b - C_t) + g_a (C_ab + C_b) + g_b (C_a + C_ab))
+         + gm_p gm_f + g_b (g_a + gm_f)
+
+where C_t is MP's gate-to-drain transcapacitance as the two-port gives it,
+and g_a and g_b are the conductances of nodes a and b. The Python model
+(model/biquad.py) evaluates this with the output mirror and the neighbouring
+sections, from block runs at the same corner (section 5).
+
+The core (MF bank, switches and drivers, CF, C_a, MP and the sinks) is drawn
+and every analog bench simulates its extracted netlist. The bias block, the
+output mirror and the decoder stay schematic.
+
+2. Pins and operating conditions
+--------------------------------
+
+The top level (cells/biquad.spice) has the pins below.
+
+===========  =========  ======================================================
+Pin          Direction  Description
+===========  =========  ======================================================
+in           input      signal current into node a
+out          output     bandpass output current into the next stage
+iref         input      20 uA reference current from vdd
+code2..0     input      band code, 0 is the highest band, 6 and 7 select MF1
+vdd          supply     1.62 to 1.98 V
+vss          supply     ground
+===========  =========  ======================================================
 
 The IP is specified over the conditions below.
 
@@ -41,6 +74,7 @@ Temperature            -20 to 85 C
 Reference current      20 uA from vdd into iref
 Input                  current into in, from the output of a like section
 Load                   the input of an identical section
+Band change time       100 ns, code edge to output settled within 1%
 =====================  ==================================================
 
 The band code selects the devices below. The f0 column comes from the ac
@@ -58,48 +92,103 @@ Code   Selected     MF units        f0 at tt
 6, 7   MF1          2 and the step  as code 5
 =====  ===========  ==============  ===========
 
-A band change is a mode change. The step bench moves the code pins from 0 to 5
-through 1 kOhm with 0.2 ns edges and no input. The output then moves by up to
-158 uA about its new value, which the next section receives, and settles
-to within 0.2 uA 56.9 ns after the edge (tt, extracted core, whole run of
-2026-12-24).
-
-3. Devices
+3. Results
 ----------
 
-The devices are listed below from the schematic files, with the finger split
-of the drawn core.
+3.1 Sign-off table
+~~~~~~~~~~~~~~~~~~
 
-==========================  ==============================================  ==========
-Device                      Size                                            Current
-==========================  ==============================================  ==========
-MP                          pfet W=120 L=1, 12 fingers                      300 uA
-Output copy                 pfet W=120 L=1, 12 fingers, as MP               300 uA
-Copy cascode                pfet W=100 L=0.15                               300 uA
-MF unit (33 in MF1..MF6)    nfet W=10 L=0.35, 2 fingers                     250 uA
-Source switch unit          nfet W=30 L=0.15, 4 fingers, one per MF unit
-Band 1 current step         pfet W=26 L=1 mirror, nfet W=2 L=0.15 switch    60 uA
-CF                          cap_mim_m3_1 30 x 30 um, about 1.8 pF
-C_a capacitor               nfet W=55 L=5, gate on vdd
-a sink                      nfet W=100 L=2, 10 fingers                      250 uA
-b sink and cancel sink      nfet W=120 L=2, 12 fingers                      300 uA
-b cascode                   nfet W=10.5 L=0.15
-Reference diode             nfet W=8 L=2                                    20 uA
-nbias bypass                nfet 8 x W=30 L=12, about 20 pF
-==========================  ==============================================  ==========
+The table below is the one that `signoff run signoff/biquad.toml` writes for
+datasheets, copied by `make readme` from the whole run of 2026-12-24 (`.ci/run`
+in a fresh clone). Every analog row simulates the extracted core in the
+section under test and in its preceding and load sections, with the bias
+block, the output mirror and the decoder schematic. signoff reads "on the
+schematic" for every row of this configuration of kind models. The model
+rows compare the model with those transistors, and the logic rows come from
+Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
+27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+-20 C), and fs_hot (1.62 V, 85 C), the worst crossing for MP's headroom.
 
-The output copy and its cancel sink sit in the output mirror, which stays
-schematic. Their match to the drawn MP and b sink is therefore the mismatch
-model's alone, with the same finger widths (the kit's models are binned by
-finger width).
+.. results table: generated by `make readme`, do not edit
 
-4. Supply rejection
--------------------
+.. end of results table
 
-The locked figure is taken in the arrangement of a strip, in which the
-section under test is driven by an identical preceding section and loaded by
-an identical section, all three on one vdd that carries the 20 mV tone. The
-supply currents of adjacent sections then largely cancel at f0 through
+3.2 Bands over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: f0_corners.rst
+
+.. image:: f0_corners.png
+
+The response of every code at tt is drawn below (ac bench, extracted core,
+whole run of 2026-12-24).
+
+.. image:: response_tt.png
+
+3.3 Crossings
+~~~~~~~~~~~~~
+
+Every bench was run once at nine crossings of the specification's ranges
+(`make crossings`), with the saturation margin of every biased device on the
+schematic. The full record is the crossing record (Crossing runs, sections 1
+and 2).
+
+.. include:: crossing_summary.rst
+
+4. Linearity
+------------
+
+THD at f0 rises in proportion to the input amplitude. The record THD against
+input amplitude (`make thd-sweep`, 2026-12-24, extracted core, tt and
+ff_cold) gives the figures below, with the worst of the two corners.
+
+===============  ==========================  ==========================
+Amplitude, peak  THD, code 0 (tt / ff_cold)  THD, code 5 (tt / ff_cold)
+===============  ==========================  ==========================
+5 uA             0.68 / 0.71%                0.45 / 0.49%
+20 uA            2.70 / 2.82%                1.82 / 1.97%
+50 uA            6.65 / 6.95%                4.53 / 4.90%
+===============  ==========================  ==========================
+
+THD stays within 3% up to 20 uA at code 0 and up to 30 uA at code 5. The
+published design gives 1.2% at 50 uA (section 8).
+
+.. image:: thd_amplitude.png
+
+5. Model and noise
+------------------
+
+The model bench (`make model`, and in every whole run at each corner)
+simulates the core with its output mirror as a three-port (a, b, out) held at
+its operating point, at every code and with iref, vdd, temperature and the
+MF and MP currents moved, then the whole filter's ac in its fixture and
+.noise at code 0. The model takes every element from those block runs, so it
+follows the corner. Its f0 reads 0.4 to 0.9% high because it freezes the
+elements at f0. The mismatch term rests on Pelgrom's law with the kit's
+threshold matching constants and reads 0.60% at tt against 0.84% from the
+mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy and the
+sinks of three sections, with gamma of 2 for the nfets and 1 for the pfets
+(the kit's thermal noise model at tt). The model leaves out 1/f noise (about
+2% of the noise power at f0), the switches' channel resistance and the bias
+lines.
+
+.. include:: model_table.rst
+
+The output noise density at code 0 is drawn below (model bench, tt,
+extracted core, whole run of 2026-12-24).
+
+.. image:: noise_tt.png
+
+6. Supply, band change, reference current and start-up
+-------------------------------------------------------
+
+6.1 Supply rejection
+~~~~~~~~~~~~~~~~~~~~
+
+The specification's figure is taken in the arrangement of a strip, in which
+the section under test is driven by an identical preceding section and loaded
+by an identical section, all three on one vdd that carries the 20 mV tone.
+The supply currents of adjacent sections then largely cancel at f0 through
 (1 + H_bp), with H_bp about -0.92. The figures below name their conditions.
 
 =============================================================  ================  ===============================================
@@ -117,7 +206,107 @@ single-section figure. A supply tone that reaches the IP but not its
 neighbours is rejected by only 8.8 to 12.2 dB, so the IP and its neighbours
 must share one supply branch.
 
-5. Layout
+6.2 Band change
+~~~~~~~~~~~~~~~
+
+A band change is a mode change. The step bench moves the code pins from 0 to
+5 through 1 kOhm with 0.2 ns edges and no input. The output then moves by up
+to 158 uA about its new value, which the next section receives, and settles
+to within 1% 56.9 ns after the edge (tt, extracted core, whole run of
+2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
+to 190 uA (crossing run of 2026-12-24). The datasheet states 100 ns, and the
+decoder's timing is set from it (section 7).
+
+6.3 Reference current
+~~~~~~~~~~~~~~~~~~~~~
+
+f0 follows iref, because every sink is a copy of it. The record Band against
+reference current (`make iref-sweep`, 2026-12-24, extracted core, tt) gives
+the figures below, with iref set in the section and both neighbours.
+
+=========  =========  =========  =========  =========  =========  =========
+iref       Code 0     Code 1     Code 2     Code 3     Code 4     Code 5
+=========  =========  =========  =========  =========  =========  =========
+16 uA      110.1      103.4      98.0       93.3       85.9       79.0
+20 uA      128.0      118.5      111.4      105.6      96.4       89.2
+24 uA      144.2      131.8      123.2      116.2      105.4      97.9
+=========  =========  =========  =========  =========  =========  =========
+
+f0 moves by 20 to 27% for a 40% change of iref, while Q moves by less than
+0.07 and the peak gain stays within 0.5 dB of 0 dB. The model's budget gives
++3.2% of f0 for +5% of iref at tt (section 5). By that budget, an iref of
+20 uA +-5% keeps the top band above 90 MHz at every corner of the whole run.
+
+.. image:: f0_iref.png
+
+6.4 Start-up
+~~~~~~~~~~~~
+
+The startup bench ramps vdd from 0 in 1 us with iref and the code applied.
+The supply current is within 1% of its final value at most 0.65 us after the
+ramp's end at every corner (whole run of 2026-12-24, extracted core). The IP
+draws 1.66 mW at tt, idle.
+
+7. Decoder
+----------
+
+The decoder (rtl/decoder.sv) maps code 0 to sel6 through code 5 to sel1, and
+codes 6 and 7 to sel1. The analog runs use cells/decoder.spice, the Yosys
+netlist of six sky130_fd_sc_hd cells (o21a_1, three nor3b_1, and3b_1,
+nor3_1; 43.8 um^2), written by synth/build_decoder.sh and instantiated as the
+kit's own cell netlists, whose transistors include the kit's
+sky130_fd_pr__pfet_01v8_hvt. The stock OpenROAD flow synthesises the RTL
+again, with and3b_2 in place of and3b_1 and a clkdlybuf4s15_1 on each of the
+nine ports.
+
+The self-checking bench (tb/decoder_tb.sv) holds a reference model of the
+map, applies all eight codes and compares every select and one-hot. It runs
+in Icarus on the RTL, on the Yosys netlist, on cells/decoder.spice turned into
+Verilog, and on the flow's final netlist, the gates simulated with the kit's
+functional cell models. With three inputs, the eight codes are every input
+combination, so 0 failures on both gate netlists shows them equal in
+function. The power-up test (tb/decoder_reset_tb.sv) applies a defined code
+with the supplies at time zero and counts outputs that are X or Z.
+
+The flow (flow/run_flow.sh, flow/config.mk, flow/constraint.sdc) places and
+routes the decoder on a 40 x 40 um die. Its timing uses a virtual clock of
+100 ns, the band change time of section 2. The code pins get an input delay
+of 10 ns and the selects an output delay of 80 ns (the filter's worst
+settling of 62 ns and margin), so the decoder has 10 ns. Min delays are
+0 ns, because the code can move at the edge. A 5% derate (early 0.95, late
+1.05) applies at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
+corners, each timed in its own session. The logic rows of section 3.1 hold
+the figures of the whole run.
+
+8. Changes from the published design
+------------------------------------
+
+The published 0.18 um design (Frequency agile filter design with the
+MOS-only technique, section 2, Table 1 and Figure 7, and section 3) was ported
+as listed below.
+
+=====================  =========================  ==================================  ===========================================================
+Item                   Published, 0.18 um         SKY130                              Reason
+=====================  =========================  ==================================  ===========================================================
+f0 over the bands      155 to 115 MHz             128.0 to 89.2 MHz at tt             the kit's slower devices at the current budget, top band held above 90 MHz at every corner
+MF units               12/1 um, 1 to 6 per band   10/0.35 um, 2 to 16 per band        strong inversion at 250 uA, so gm_f spreads over the codes
+Input device (MP)      12/1 um                    120/1 um                            L=1 raises its threshold for headroom when hot
+Gate-source capacitor  150 fF                     1.8 pF                              CF is most of C_ab and sets f0 against mismatch
+C_a                    device gates               plus a 2 pF NMOS capacitor          Q at code 0 against THD
+Bias diodes            1/1 um                     W=8 L=2 reference, L=2 sinks        the reference's mismatch set most of the spread of f0
+Band select            device sizing only         switches, ties and drivers          unselected units fully off, gates between vdd and a
+Power                  1465 uW                    1.66 mW at tt                       sink branches of 250 and 2 x 300 uA, and the bias lines
+THD, 50 uA at f0       1.2% (155 MHz)             6.65% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
+f0 sigma, no trim      1.67 MHz (200 samples)     0.84% of f0 (30 samples, tt)        about 1.1 MHz at 128 MHz, as published in relative terms
+=====================  =========================  ==================================  ===========================================================
+
+The published design orders its bands from MF1 (155 MHz) to MF6 (115 MHz).
+In SKY130 the order is reversed (code 0 selects MF6, the highest band),
+because the tuning comes from gm at fixed current and not from gate
+capacitance. The SKY130 figures name the whole run of 2026-12-24 (extracted
+core) and the record THD against input amplitude.
+
+9. Layout
 ---------
 
 The core is drawn by layout/core.py in 99.6 x 81.7 um (8135 um^2). The MF
@@ -131,24 +320,34 @@ kit's KLayout DRC deck, Magic's full rules and LVS in signoff/core.toml.
 
 .. image:: layout_core.png
 
-6. Changes from the published design
-------------------------------------
+The output copy and its cancel sink sit in the output mirror, which stays
+schematic. Their match to the drawn MP and b sink is therefore the mismatch
+model's alone, with the same finger widths (the kit's models are binned by
+finger width).
 
-The published 0.18 um design (Frequency agile filter design with the
-MOS-only technique, section 2 and Table 1) was ported as listed below.
+10. Integration
+---------------
 
-=====================  =========================  ================================  ===========================================================
-Item                   Published, 0.18 um         SKY130                            Reason
-=====================  =========================  ================================  ===========================================================
-MF units               12/1 um                    10/0.35 um, 2 to 16 per band      strong inversion at 250 uA, so gm_f spreads over the codes
-Input device           12/1 um                    120/1 um                          L=1 raises its threshold for headroom when hot
-Gate-source capacitor  150 fF                     1.8 pF                            CF is most of C_ab and sets f0 against mismatch
-C_a                    device gates               plus a 2 pF NMOS capacitor        Q at code 0 against THD
-Bias                   1/1 um diodes              W=8 L=2 reference, L=2 sinks      the reference's mismatch set most of the spread of f0
-Band select            device sizing only         switches, ties and drivers        unselected units fully off, gates between vdd and a
-Power                  1.47 mW                    1.66 mW at tt (startup bench)    sink branches of 250 and 2 x 300 uA, and the bias lines
-=====================  =========================  ================================  ===========================================================
+The reference must be a 20 uA current from the IP's vdd into iref. Every
+sink copies it, so its error moves f0 by about 0.64% for each 1% (section
+6.3). Each section of a channel needs its own iref source.
 
-The f0 of the published design runs from 155 to 115 MHz over MF1 to MF6. In
-SKY130 the order is reversed (code 0 selects MF6, the highest band), because
-the tuning comes from gm at fixed current and not from gate capacitance.
+The code pins take full-swing CMOS levels on the IP's vdd. A change of code
+settles within 100 ns, during which the output moves by up to 190 uA about
+its new value. The next section receives that step, so the code of every
+section of a channel must change together, and the channel's output must be
+ignored for 100 ns.
+
+The output expects the input of an identical section (node a, 0.53 V at tt
+in the core block run), into which it carries an output DC error of -5.8 to
++1.1 uA over the corners (whole run of 2026-12-24). A different load must
+hold out near the same voltage and present an impedance at f0 well below that
+of the output itself (30 uS and 147 fF at tt, model bench), or the gain
+falls.
+
+A fourth-order channel of two identical sections on one supply is
+predicted by the model in the last table of section 5, at every corner of
+the whole run. At tt it is centred at 129.0 MHz with -0.65 dB of peak gain
+and 36.8 MHz between its -3 dB points. The two sections share their supply,
+which is also the arrangement in which the supply rejection of section 6.1
+holds.

@@ -191,3 +191,63 @@ drawn. Figures name their runs and corners.
    corners and crossings). On the extracted core the least step is 4.95%
    at ff_cold, so the stretch row band_step stays unmet.
 
+
+6. Model, decoder and planted faults
+------------------------------------
+
+Figures in this section come from `signoff sim` runs of 2026-12-24 on the
+extracted core at tt unless a corner is named.
+
+6.1 Model noise 1.6 times low
+   With the long-channel gamma of 2/3 the model gave 29.3 pA/sqrt(Hz) at f0
+   against 47.8 from .noise. The kit's thermal noise model (tnoimod 1) gives
+   each device's channel noise as about 2 x 4kT gm for the nfets and 1 x for
+   the pfets, read from the per-device contributions of .noise. The model
+   uses those, and agrees within 5% at the five corners of CI.
+
+6.2 Model f0 high by a frozen two-port
+   The real parts of the two-port rise with frequency, so elements read at
+   150 MHz put the model's f0 off by more at the low codes. The bench now
+   sweeps 40 to 400 MHz and reads the elements at the model's own f0, found
+   by iteration. A systematic 0.4 to 0.9% high remains, which a model that
+   evaluates the block data at every frequency removes (127.92 against
+   127.99 MHz). The frozen form is kept because it reads as the equations.
+
+6.3 Temperature inside one ngspice run
+   `option temp=` in the control block is undone by the next `reset`, and
+   each reset costs about 1.3 s on this netlist. The model bench moves the
+   temperature with `alter` and no reset.
+
+6.4 False unknowns in the power-up test
+   Icarus's $isunknown on a bit picked with a loop variable returned 1 for
+   defined values and gave 48 unknown outputs. The test compares each bit
+   with 0 and with 1 instead.
+
+6.5 Slack of the second corner
+   With the slow and fast Liberty loaded in one OpenSTA session, the second
+   corner's slack differed by up to 3 ps from that corner loaded alone. The
+   flow script times each corner in its own session.
+
+6.6 Clean and truncated router reports
+   An empty router DRC report means a clean route, and so does a truncated
+   one. The report parser requires its count to equal the router log's last
+   count of violations.
+
+6.7 Bias slip that fails a row
+   The planned slip, the a sink's ratio halved, moves only MF's current.
+   The reference diode at twice its width halves every sink current instead,
+   which moves gm_p from 2.12 to 1.44 mS and gm_f of MF6 from 4.61 to
+   2.53 mS, and f0_top fails at four of the five corners (65.7 MHz at
+   ss_hot; ff_cold keeps 92.7 MHz).
+
+6.8 Cost of a fault run
+   `signoff run --only faults` reruns every row on the clean design before
+   the faults, which is most of a whole run. Faults are therefore checked
+   inside the whole run of CI, and while working each patched copy was run
+   through `signoff sim` of its row's bench alone.
+
+6.9 Two Icarus installations
+   The image has Icarus 12 in /usr/bin and 13 in /usr/local/bin. A compiler
+   of one with the simulator of the other fails. The logic bench calls both
+   by name, so PATH must give both from one installation (CI's PATH puts
+   /usr/local/bin first).

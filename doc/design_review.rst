@@ -89,17 +89,24 @@ The findings of the first review are listed in the table below.
      - Headroom table corrected, sinks on a and out left plain.
      - startup bench prints VDS minus VDSAT of every biased analog device at
        codes 0 and 5 at every corner (MOS capacitors, switches and logic
-       are left out). The crossing runs are not made yet.
+       are left out). Since then the margins bench prints them at the
+       corners of CI and at nine crossings (the crossing record, section 2).
    * - 10
      - A slip in a drawn block's schematic moves no simulated figure.
      - Test coverage
      - The two circuit faults go into blocks that stay schematic.
-     - Later work: the cancel-sink and bias-ratio faults come with the model.
+     - Faults cancel_sink_double (output mirror, caught by output_dc at
+       every corner) and bias_reference_width (reference diode twice wide,
+       gm_p 2.12 to 1.44 mS in the core block run at tt, caught by f0_top
+       at four of five corners). The bias-ratio slip first planned was
+       replaced by the reference diode, which moves every sink.
    * - 11
      - iref at -20% lowers f0 by about 13%.
      - Datasheet only
      - No change. The datasheet states f0 against iref.
-     - Later work: a make target that sweeps iref.
+     - `make iref-sweep` (record Band against reference current,
+       2026-12-24, extracted core, tt): iref at -20% lowers f0 by 14.0% at
+       code 0 and 11.4% at code 5.
 
 2. Second review
 ----------------
