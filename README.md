@@ -70,12 +70,12 @@ model, noise and the decoder.
 | worst distance of the peak gain from 0 dB, codes 0 and 5 | at most 2 | 0.79064 | dB | ss_cold | 0.083689 | 0.79064 | met on the schematic |
 | time for the output to ring down to 1% of a 20 uA input step, codes 0 and 5 | at most 150 | 26.456 | ns | ss_hot | 19.332 | 26.456 | met on the schematic |
 | time from the supply ramp's end until the supply current is within 1% of its final value | at most 2 | 0.65276 | us | fs_hot | 0.49918 | 0.65276 | met on the schematic |
-| model top-band f0 against the transistors at the same corner | at most 5 |  | % |  |  |  | not measured |
-| self-checking bench failures against the decoder's model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after power-up with a defined code | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed decoder | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed decoder | at least 0 |  | ns |  |  |  | not measured |
-| routing violations of the decoder | at most 0 |  |  |  |  |  | not measured |
+| model top-band f0 against the transistors at the same corner | at most 5 | 0.88105 | % | ss_cold | 0.71538 | 0.88105 | met on the schematic |
+| self-checking bench failures against the decoder's model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after power-up with a defined code | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed decoder | at least 0 | 8.4076 | ns | tt | 8.4076 | 8.4076 | met |
+| worst hold slack of the routed decoder | at least 0 | 0.3955 | ns | tt | 0.3955 | 0.3955 | met |
+| routing violations of the decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output DC current into the next section, codes 0 and 5 | at least -9, at most 9 | -5.8248 | uA | ss_cold | -5.8248 | 1.1472 | met on the schematic |
 | supply rejection with the tone on the IP's own supply only, code 0 | at least 30 | 8.8247 | dB | ss_cold | 8.8247 | 12.15 | missed on the schematic (stretch) |
 | smallest step of f0 between adjacent codes, codes 0 to 5 | at least 5 | 4.9463 | % | ff_cold | 4.9463 | 9.0992 | missed on the schematic (stretch) |
