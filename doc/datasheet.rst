@@ -74,7 +74,7 @@ Temperature            -20 to 85 C
 Reference current      20 uA from vdd into iref
 Input                  current into in, from the output of a like section
 Load                   the input of an identical section
-Band change time       100 ns, code edge to output settled within 1%
+Band change time       100 ns, code edge to output within 0.2 uA of final
 =====================  ==================================================
 
 The band code selects the devices below. The f0 column comes from the ac
@@ -408,8 +408,8 @@ must share one supply branch.
 A band change is a mode change. The step bench moves the code pins from 0 to
 5 through 1 kOhm with 0.2 ns edges and no input. The output then moves by up
 to 158 uA about its new value, which the next section receives, and settles
-to within 1% 56.9 ns after the edge (tt, extracted core, whole run of
-2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
+to within 0.2 uA (1% of a 20 uA step) 56.9 ns after the edge (tt,
+extracted core, whole run of 2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
 to 190 uA (crossing run of 2026-12-24). The datasheet states 100 ns, and the
 decoder's timing is set from it (section 7).
 
