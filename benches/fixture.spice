@@ -35,3 +35,24 @@ rcode2 pin2 dut2 1k
 rcode1 pin1 dut1 1k
 rcode0 pin0 dut0 1k
 .ends fixture
+
+* One section alone
+* The section and its load share vdd, each with its own reference, and nothing
+* precedes the section. The bench drives in with its own current source and
+* source capacitance.
+.subckt fixture_alone in out load vdd vss
+iref_ip     vdd    iref_ip     dc {iref}
+xdut        in out iref_ip dut2 dut1 dut0 vdd vss biquad
+
+iref_load   vdd    iref_load   dc {iref}
+xload       load load_out iref_load dut2 dut1 dut0 vdd vss biquad
+vterm       vdd    load_out    1.1
+
+* Code pins through 1 kOhm
+vcode2 pin2 vss {vdd*code_bit(code, 2)}
+vcode1 pin1 vss {vdd*code_bit(code, 1)}
+vcode0 pin0 vss {vdd*code_bit(code, 0)}
+rcode2 pin2 dut2 1k
+rcode1 pin1 dut1 1k
+rcode0 pin0 dut0 1k
+.ends fixture_alone
