@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run model margins crossings thd-sweep iref-sweep pytest test readme datasheet plot clean
+.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -84,6 +84,14 @@ thd-sweep: layout
 # f0, Q and gain of codes 0 to 5 against iref at tt, recorded in doc/f0_iref.rst
 iref-sweep: layout
 	$(PYTHON) doc/sweep_iref.py
+
+# Supply rejection of one section against the source at in, at tt and at the
+# corner with the lowest psrr_alone_db in PSRR_RUN, recorded in
+# doc/psrr_sources.rst. PSRR_RUN defaults to the last whole run's psrr logs.
+PSRR_RUN ?= build/signoff/biquad/spec/psrr
+
+psrr-sources: layout
+	$(PYTHON) doc/sweep_sources.py $(PSRR_RUN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
