@@ -251,3 +251,53 @@ extracted core at tt unless a corner is named.
    of one with the simulator of the other fails. The logic bench calls both
    by name, so PATH must give both from one installation (CI's PATH puts
    /usr/local/bin first).
+
+
+7. Supply rejection of one section
+----------------------------------
+
+Figures in this section come from the psrr bench's single-section
+arrangement (a current source at in, code 0, 20 uA and 20 mV tones at f0)
+on the extracted core with the schematic bias and output mirror, at the
+five corners of biquad.toml, on 2026-12-24. The attempts and the splits
+were run on copies of that bench's netlist with one change each, which are
+not kept. The error e0 is the section's output for the supply tone
+referred to its input, so 30 dB allows 0.632 uA.
+
+7.1 Source capacitance against the budget
+   Node a follows vdd by design (a/vdd is 0.96 to 0.98 at f0), so 50 fF
+   from in to vss draws 2 pi f0 C v, which is 0.79 uA at tt and 0.93 uA at
+   ff_cold, more than the whole budget, while 50 fF to vdd draws almost
+   nothing. Both cases hold only if e0 lies near half that current with
+   the opposite sign (+j 0.40 to +j 0.46 uA) and its real part stays under
+   about 0.4 uA. The landing's e0 ran from -0.15 + j1.05 uA at ss_cold to
+   -0.52 + j0.19 uA at ff_cold, which gives 25.4 dB at ss_cold (ideal
+   source and 50 fF to vdd) and 26.8 dB at ff_cold (50 fF to vss). Node a
+   sits at 0.28 V at ss_cold and 0.66 V at ff_cold, so the sinks at a and
+   out run from the edge of triode to saturation over the corners, and
+   their admittances move with them.
+
+7.2 Three attempts
+   A sink equal to the cancel sink (15 units) with a 2.5-unit PMOS source
+   into a, so that the two sinks match at the same VDS, narrowed the
+   imaginary part to +j0.02 to +j0.73 uA but left the real part at -0.31
+   to -0.61 uA (least 25.1 dB, ff_cold, 50 fF to vss). Every nbias mirror
+   at L=1 in place of L=2, with the same currents, kept the sinks out of
+   triode at ss_cold and gave 27.7 dB at worst (ff_cold, 50 fF to vss),
+   at the cost of half the gate area of the reference and sinks that the
+   spread of f0 depends on. Both together gave 26.3 dB. None reaches 30 dB,
+   so the row stays in signoff/pending with the built design's 25.4 dB,
+   and no change was taken into the circuit.
+
+7.3 What limits the section
+   With the b sink and its cascode cut off from b at AC (a 1 H series
+   inductor in the netlist), the real part of e0 fell to -0.06 to +0.34 uA
+   and the ideal source gave 34.5 to 40.7 dB. The b sink branch therefore
+   carries most of the real part (-0.32 to -0.49 uA) and the largest
+   imaginary part (+j1.13 uA at ss_cold, where its sink sits at 0.28 V).
+   A 10 uS conductance from b to vss moved e0 by -0.35 uA (real) and 10 fF
+   by -j0.16 uA, so a conductance at b appears in quadrature with one at
+   a. A 1 nF cap on ncasc gained 1.3 dB at ss_cold, and an L=0.5 cascode
+   gained 1.5 dB at ss_cold but lost 1.1 dB at ff_cold. A section that meets the row needs the b sink's output
+   admittance held small at node a's lowest level (0.28 V), which the
+   present headroom does not allow.
