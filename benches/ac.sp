@@ -27,16 +27,6 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
 
-  * Output DC current
-  op
-  let idc = i(vout)*1e6
-  if $code = 0
-    echo "out_dc_ua = $&idc"
-  end
-  if $code = 5
-    echo "out_dc_ua = $&idc"
-  end
-
   * Peak and half-power points
   ac dec 400 10meg 1g
   let mag = abs(i(vout))
