@@ -21,12 +21,4 @@ xcc    out   pcasc oc    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29    as=2
 * current and the output carries no DC current
 xcs    out   nbias vss   vss  sky130_fd_pr__nfet_01v8 w=120 l=2    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 
-* ------------------------------------------------------------------------------
-* Wire load
-* ------------------------------------------------------------------------------
-* Estimated wire load, to drop when the block is drawn
-cwire_a    a    vdd  10f
-cwire_oc   oc   vdd  5f
-cwire_out  out  vdd  20f
-
 .ends outmirror

@@ -6,9 +6,9 @@ import math
 
 import klayout.db as db
 
-from devices import (BUS_GAP, BUS_H, ENDCAP, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, centroid_order, build,
-                     cuts, fit, hbar, interleave, label, mos, nm, shapes, tap, tap_ring, tracks, vbar, via1, via2,
-                     via3)
+from devices import (BUS_GAP, BUS_H, ENDCAP, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build, centroid_order,
+                     cuts, fit, hbar, interleave, label, mos, nm, shapes, tap, tap_ring, track, tracks, vbar, via1,
+                     via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -235,9 +235,6 @@ def draw():
     for i, net in enumerate(mf.columns):
         mf.strip(i, mf_tracks[net] - 0.18)
         via1(mf.centres[i], mf_tracks[net])
-
-    def track(y, xs):
-        hbar("m2", min(xs) - 0.3, max(xs) + 0.3, y, TRACK)
 
     for net, y in sw_tracks.items():
         xs = [switch.centres[i] for i, n in enumerate(switch.columns) if n == net]

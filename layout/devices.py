@@ -285,6 +285,11 @@ def tracks(names, y0):
     return {name: y0 + i * TRACK_PITCH for i, name in enumerate(names)}
 
 
+def track(y, xs):
+    """An m2 track over the given x positions."""
+    hbar("m2", min(xs) - 0.3, max(xs) + 0.3, y, TRACK)
+
+
 # ------------------------------------------------------------------------------
 # Wells and implants
 # ------------------------------------------------------------------------------
