@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 
-.PHONY: all filter decoder check-decoder logic flow layout layout-plot signoff core-run model margins crossings thd-sweep iref-sweep pytest test readme datasheet plot clean
+.PHONY: all filter decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -39,14 +39,22 @@ flow:
 	$(SIGNOFF) sim signoff/biquad.toml flow --corner tt
 
 # ------------------------------------------------------------------------------
-# Core layout
+# Layout
 # ------------------------------------------------------------------------------
 # Needs a Python with the klayout module, $PYTHON_EXE where it is set
+BLOCKS   := core bias outmirror
+
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py build/layout/core.gds
+	@for block in $(BLOCKS); do \
+	  $(KLAYOUT_PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout_core.png
+
+# The three blocks side by side at one scale
+blocks-plot: layout
+	$(KLAYOUT_PYTHON) doc/plot_blocks.py doc/layout_blocks.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
 # ------------------------------------------------------------------------------
 # Sign-off and own tests

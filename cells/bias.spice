@@ -60,12 +60,4 @@ xcnc   vss   ncasc vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=
 * about 1.3 pF from pcasc to vdd, so the copy cascode gate follows a supply tone
 xcpc   vdd   pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=20   l=20   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
-* ------------------------------------------------------------------------------
-* Wire load
-* ------------------------------------------------------------------------------
-* Estimated wire load, to drop when the block is drawn
-cwire_nbias  nbias  vss  40f
-cwire_ncasc  ncasc  vss  15f
-cwire_pcasc  pcasc  vdd  15f
-
 .ends bias

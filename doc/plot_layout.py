@@ -6,9 +6,29 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def render(layout, png, width):
+    """Draws the top cell of a layout with the kit's layer colours."""
+    view = lay.LayoutView()
+    view.show_layout(layout, True)
+    if LAYER_PROPERTIES.is_file():
+        view.load_layer_props(str(LAYER_PROPERTIES))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
+    height = max(1, round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
 
 
 def main(argv):
@@ -21,21 +41,9 @@ def main(argv):
         print(f"plot_layout.py: {gds} not found", file=sys.stderr)
         return 1
 
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    if LAYER_PROPERTIES.is_file():
-        view.load_layer_props(str(LAYER_PROPERTIES))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.max_hier()
-
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = max(1, round(width * box.height() / box.width()))
-    view.resize(width, height)
-    view.zoom_box(box)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
+    layout = db.Layout()
+    layout.read(str(gds))
+    render(layout, png, width)
     return 0
 
 
