@@ -13,10 +13,11 @@ from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, hbar, interleav
 # The nbias mirrors keep the schematic's finger widths. Every nbias copy in the
 # core and the output mirror is a W=10 L=2 finger, and a diode split into
 # narrower units takes another model bin, which raised every sink current by
-# 17 % at tt.
+# 17 % at tt. xnb and xps share one diffusion in fingers of UNIT_W.
 
-REF_W         = 8            # xnb, the reference diode
-COPY_W        = 8            # xps, pcasc line
+UNIT_W        = 8            # finger of xnb and xps
+REF_UNITS     = 1            # xnb, the reference diode
+COPY_UNITS    = 1            # xps, pcasc line
 LINE_W        = 4            # xnp, nline source
 REP_W         = 6            # xrs, replica sink
 MIRROR_L      = 2
@@ -67,6 +68,24 @@ def diode(device, column, net):
     hbar("m1", min(x, segment["x1"]), max(x, segment["x2"]), segment["yc"], 0.36)
 
 
+def shared_columns(drains):
+    """Columns of single fingers on one diffusion, each finger between vss and
+    the drain of its device. A drain inside the row is shared by two fingers
+    of one device."""
+    for first in (drains[0], "vss"):
+        columns = [first]
+        for drain in drains:
+            if columns[-1] == "vss":
+                columns.append(drain)
+            elif columns[-1] == drain:
+                columns.append("vss")
+            else:
+                break
+        else:
+            return columns
+    raise ValueError(f"no shared row for {drains}")
+
+
 def row(items, top, x):
     """Places (kind, w, l, columns, gates) devices left to right with their
     tops on one line, so that their gate buses share one height."""
@@ -89,26 +108,28 @@ def draw():
     # The matched pair xnb and xps share their source, with xnp and xrs on
     # either side and a dummy at each end of the row.
     low_tracks = tracks(["ncasc", "rep", "pcasc", "nline"], 0)
-    top = max(low_tracks.values()) + 0.55 + max(REF_W, NCASC_CAP_W / NCASC_CAP_FINGERS)
-    dummy = ("n", REF_W, MIRROR_L, ["vss", "vss"], ["dummy"])
+    top = max(low_tracks.values()) + 0.55 + max(UNIT_W, NCASC_CAP_W / NCASC_CAP_FINGERS)
+    dummy = ("n", UNIT_W, MIRROR_L, ["vss", "vss"], ["dummy"])
+    pair_columns = shared_columns(["nbias"] * REF_UNITS + ["pcasc"] * COPY_UNITS)
     left, line, pair, replica, right, nd, cap = row([
         dummy,
         ("n", LINE_W, MIRROR_L, ["nline", "vss"], ["nbias"]),
-        ("n", REF_W, MIRROR_L, ["nbias", "vss", "pcasc"], ["nbias", "nbias"]),
+        ("n", UNIT_W, MIRROR_L, pair_columns, ["nbias"] * (REF_UNITS + COPY_UNITS)),
         ("n", REP_W, MIRROR_L, ["vss", "rep"], ["nbias"]),
         dummy,
         ("n", ND_W, ND_L, ["rep", "ncasc"], ["ncasc"]),
         ("n", NCASC_CAP_W / NCASC_CAP_FINGERS, NCASC_CAP_L, ["vss"] * (NCASC_CAP_FINGERS + 1),
          ["ncasc"] * NCASC_CAP_FINGERS),
     ], top, 0)
-    assert abs(COPY_W - REF_W) < 1e-9, "xnb and xps share one diffusion"
     for device in (left, right):
         device.tie_dummies("dummy")
 
     # nbias bus across the mirrors, the reference drain on it
     nbias_y = pair.segment("nbias")["yc"]
     hbar("m1", line.segment("nbias")["x1"], replica.segment("nbias")["x2"], nbias_y, 0.36)
-    diode(pair, 0, "nbias")
+    for i, net in enumerate(pair.columns):
+        if net == "nbias":
+            diode(pair, i, "nbias")
     diode(nd, 1, "ncasc")
     label("m1", "nbias", pair.segment("nbias")["x1"] + 0.2, nbias_y)
 

@@ -116,6 +116,14 @@ doc/plot_layout.py (`make layout-plot`).
 
 ![Drawn core](doc/layout_core.png)
 
+The bias block (layout/bias.py, 54.2 x 109.1 um, 5912 um^2) and the output
+mirror (layout/outmirror.py, 30.1 x 28.3 um, 853 um^2) are drawn from the
+same device forms (layout/devices.py). Each passes DRC, LVS and its own row
+in signoff/bias.toml and signoff/outmirror.toml. The three blocks are shown
+side by side below at one scale (`make blocks-plot`).
+
+![Drawn blocks](doc/layout_blocks.png)
+
 ## 4. Using the project
 
 Two commands do all the work on a fresh machine:
@@ -133,7 +141,8 @@ and then the project's own pytest tests. Other targets are listed below.
 | `make logic`      | the decoder's Icarus bench and power-up test on every netlist      |
 | `make flow`       | the decoder through the stock OpenROAD flow, slack and violations  |
 | `make decoder`    | regenerates cells/decoder.spice with Yosys                         |
-| `make layout`     | draws the core into build/layout/core.gds                          |
+| `make layout`     | draws the core, bias and output mirror into build/layout/          |
+| `make blocks-plot`| the three drawn blocks side by side, doc/layout_blocks.png         |
 | `make crossings`  | every bench once at the crossings, into doc/crossings.rst          |
 | `make margins`    | saturation margin of every biased device, on the schematic         |
 | `make thd-sweep`  | THD against input amplitude, into doc/thd_amplitude.rst            |
@@ -162,7 +171,7 @@ The repository holds the files below.
 | flow/                     | stock OpenROAD flow of the decoder, its SDC and report parser |
 | model/                    | Python model of the filter and its command bench       |
 | benches/                  | ngspice decks, one for each figure family, and the crossing corners (crossings.toml) |
-| layout/core.py            | core layout, drawn with klayout.db                     |
+| layout/                   | core, bias and output mirror layouts, drawn with klayout.db from the shared forms in devices.py |
 | signoff/                  | sign-off configuration, limits and open items          |
 | tests/                    | own tests, their inputs (tests/cases) and patches of deliberate test bugs |
 | doc/                      | datasheet, design review, design notes, records and their scripts |
@@ -173,7 +182,4 @@ signoff/pending lists every row that is not met, with its measured figure
 and cause. Every part of the specification is built. The stretch rows q_low,
 band_step and supply_rejection_ip are missed, each after three or more
 recorded attempts, and the locked supply rejection is met only in the strip
-arrangement of the bench (see the datasheet, section 6.1). The core's own
-row core_f0 stays open as a 'tool:' item, because signoff holds it to the
-schematic while the bias and output mirror that its bench instantiates have
-no layout; the row f0_top judges the extracted core instead.
+arrangement of the bench (see the datasheet, section 6.1).
