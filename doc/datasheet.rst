@@ -44,9 +44,10 @@ and g_a and g_b are the conductances of nodes a and b. The Python model
 (model/biquad.py) evaluates this with the output mirror and the neighbouring
 sections, from block runs at the same corner (section 5).
 
-The core (MF bank, switches and drivers, CF, C_a, MP and the sinks) is drawn
-and every analog bench simulates its extracted netlist. The bias block, the
-output mirror and the decoder stay schematic.
+The core (MF bank, switches and drivers, CF, C_a, MP and the sinks), the
+bias block and the output mirror are drawn, and every analog bench simulates
+their extracted netlists. The decoder is a netlist of the kit's standard
+cells and stays schematic.
 
 2. Pins and operating conditions
 --------------------------------
@@ -101,9 +102,10 @@ Code   Selected     MF units        f0 at tt
 The table below is the one that `signoff run signoff/biquad.toml` writes for
 datasheets, copied by `make readme` from the whole run of 2026-12-24 (`.ci/run`
 in a fresh clone). Every analog row simulates the extracted core in the
-section under test and in its preceding and load sections, with the bias
-block, the output mirror and the decoder schematic. signoff reads "on the
-schematic" for every row of this configuration of kind models. The model
+section under test and in its preceding and load sections, with the
+extracted bias block and output mirror and the decoder's kit cells. Because
+the decoder has no layout, signoff reads "on the schematic" for every row of
+this configuration. The model
 rows compare the model with those transistors, and the logic rows come from
 Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
@@ -349,6 +351,23 @@ Amplitude, peak  THD, code 0 (tt / ff_cold)  THD, code 5 (tt / ff_cold)
 THD stays within 3% up to 20 uA at code 0 and up to 30 uA at code 5. The
 published design gives 1.2% at 50 uA (section 8).
 
+The distortion is almost all second harmonic, from the square law of MF and
+MP, which the single-ended core does not cancel. The thd bench's Fourier
+table at 20 uA gives the split below (whole run of 2026-12-24, `.ci/run`,
+extracted core, bias block and output mirror).
+
+=================  ==========  ==========  ==========
+Corner and code    HD2         HD3         THD
+=================  ==========  ==========  ==========
+tt, code 0         2.70%       0.071%      2.70%
+tt, code 5         1.82%       0.033%      1.82%
+ff_cold, code 0    2.82%       0.076%      2.82%
+ff_cold, code 5    1.97%       0.038%      1.97%
+=================  ==========  ==========  ==========
+
+A following stage that is sensitive to even-order products (a mixer, for
+example) sees the HD2 figure, and one that is not sees about 0.08%.
+
 .. image:: thd_amplitude.png
 
 5. Model and noise
@@ -361,7 +380,7 @@ MF and MP currents moved, then the whole filter's ac in its fixture and
 .noise at code 0. The model takes every element from those block runs, so it
 follows the corner. Its f0 reads 0.4 to 0.9% high because it freezes the
 elements at f0. The mismatch term rests on Pelgrom's law with the kit's
-threshold matching constants and reads 0.60% at tt against 0.84% from the
+threshold matching constants and reads 0.60% at tt against 0.64% from the
 mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy and the
 sinks of three sections, with gamma of 2 for the nfets and 1 for the pfets
 (the kit's thermal noise model at tt). The model leaves out 1/f noise (about
@@ -385,22 +404,49 @@ The specification's figure is taken in the arrangement of a strip, in which
 the section under test is driven by an identical preceding section and loaded
 by an identical section, all three on one vdd that carries the 20 mV tone.
 The supply currents of adjacent sections then largely cancel at f0 through
-(1 + H_bp), with H_bp about -0.92. The figures below name their conditions.
+(1 + H_bp), with H_bp about -0.92. A section with no such neighbour rejects
+far less, because node a follows vdd by design, so every vss-referenced
+admittance at a, b and out turns the tone into signal current. The figures
+below name their arrangement, all at code 0 and f0 over the five corners of
+the whole run of 2026-12-24 (`.ci/run`, extracted core, bias block and output
+mirror).
 
-=============================================================  ================  ===============================================
-Condition, code 0, at f0                                       Figure            Run
-=============================================================  ================  ===============================================
-Tone on the shared vdd, preceding and load sections on it      46.4 to 67.1 dB   psrr_db, whole run of 2026-12-24, extracted
-Tone on the IP's own supply only, neighbours quiet             8.8 to 12.2 dB    psrr_ip_db, whole run of 2026-12-24, extracted
-One section alone, no preceding section                        24.6 to 28.2 dB   first cut's core, schematic, 13 corners
-Two identical preceding sections                               25.5 to 29.3 dB   first cut's core, schematic, 13 corners
-=============================================================  ================  ===============================================
+=============================================================  ================  ==================================
+Arrangement                                                    Figure            Bench figure
+=============================================================  ================  ==================================
+Strip: tone on the shared vdd, preceding and load sections     46.5 to 64.0 dB   psrr_db (row supply_rejection)
+Strip: tone on the IP's own supply only, neighbours quiet      9.8 to 13.3 dB    psrr_ip_db (stretch row)
+One section, ideal current source at in                        23.0 to 29.0 dB   psrr_ideal_db (record)
+One section, current source with 50 fF from in to vss          29.2 to 37.4 dB   psrr_alone_db (row, missed)
+One section, current source with 50 fF from in to vdd          23.0 to 28.9 dB   psrr_alone_db (row, missed)
+=============================================================  ================  ==================================
 
-An integrator who drives the first section of a channel from a source that
-is not an identical section on the same supply must expect the
-single-section figure. A supply tone that reaches the IP but not its
-neighbours is rejected by only 8.8 to 12.2 dB, so the IP and its neighbours
-must share one supply branch.
+The row supply_rejection_alone is missed at every corner, by most at
+ss_cold, after three recorded attempts (design notes, section 7). A source
+capacitance to vss partly cancels the section's own supply current, and one
+to vdd draws almost none, because node a follows vdd. The record Supply
+rejection against the source (`make psrr-sources`) gives one section at tt
+and at the worst corner with 0 to 200 fF to either rail and with an
+identical preceding section on a quiet supply (2026-12-24, from the psrr
+runs of the whole run above). No swept source keeps 30 dB at both tt and
+ss_cold. The closest is 50 fF from in to vss (33.2 and 29.96 dB). Below
+25 fF or above 100 fF to vss, and with any capacitance to vdd alone, one of
+the two corners falls to 17.7 to 28.9 dB. The rule for the source that
+follows is:
+
+- Where a channel needs 30 dB of supply rejection, its first section must
+  be driven by an identical section on the same vdd (the strip arrangement,
+  46.5 dB or more). That section can serve as a buffer between the channel
+  and its source.
+- A section driven directly by another source keeps 29 to 33 dB only with
+  about 50 fF from in to vss and nothing larger to vdd, and 23 dB at
+  ss_cold from an ideal source.
+- An identical preceding section on a separate, quiet supply gives 18.0 to
+  20.1 dB, so the first section and its source must share the supply
+  branch, as the sections of a channel do.
+- A supply tone that reaches the IP but not its neighbours is rejected by
+  only 9.8 to 13.3 dB, so the IP and its neighbours must share one supply
+  branch.
 
 6.2 Band change
 ~~~~~~~~~~~~~~~
@@ -408,8 +454,8 @@ must share one supply branch.
 A band change is a mode change. The step bench moves the code pins from 0 to
 5 through 1 kOhm with 0.2 ns edges and no input. The output then moves by up
 to 158 uA about its new value, which the next section receives, and settles
-to within 0.2 uA (1% of a 20 uA step) 56.9 ns after the edge (tt,
-extracted core, whole run of 2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
+to within 0.2 uA (1% of a 20 uA step) 57.0 ns after the edge (tt,
+extracted blocks, whole run of 2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
 to 190 uA (crossing run of 2026-12-24). The datasheet states 100 ns, and the
 decoder's timing is set from it (section 7).
 
@@ -440,8 +486,8 @@ f0 moves by 20 to 27% for a 40% change of iref, while Q moves by less than
 
 The startup bench ramps vdd from 0 in 1 us with iref and the code applied.
 The supply current is within 1% of its final value at most 0.65 us after the
-ramp's end at every corner (whole run of 2026-12-24, extracted core). The IP
-draws 1.66 mW at tt, idle.
+ramp's end at every corner (whole run of 2026-12-24, extracted blocks). The
+IP draws 1.66 mW at tt, idle.
 
 7. Decoder
 ----------
@@ -493,7 +539,7 @@ Bias diodes            1/1 um                     W=8 L=2 reference, L=2 sinks  
 Band select            device sizing only         switches, ties and drivers          unselected units fully off, gates between vdd and a
 Power                  1465 uW                    1.66 mW at tt                       sink branches of 250 and 2 x 300 uA, and the bias lines
 THD, 50 uA at f0       1.2% (155 MHz)             6.65% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
-f0 sigma, no trim      1.67 MHz (200 samples)     0.84% of f0 (30 samples, tt)        about 1.1 MHz at 128 MHz, as published in relative terms
+f0 sigma, no trim      1.67 MHz (200 samples)     0.64% of f0 (30 samples, tt)        about 0.8 MHz at 128 MHz, as published in relative terms
 =====================  =========================  ==================================  ===========================================================
 
 The published design orders its bands from MF1 (155 MHz) to MF6 (115 MHz).
@@ -516,10 +562,30 @@ kit's KLayout DRC deck, Magic's full rules and LVS in signoff/core.toml.
 
 .. image:: layout_core.png
 
-The output copy and its cancel sink sit in the output mirror, which stays
-schematic. Their match to the drawn MP and b sink is therefore the mismatch
-model's alone, with the same finger widths (the kit's models are binned by
-finger width).
+The bias block is drawn by layout/bias.py in 54.2 x 109.1 um (5912 um^2)
+and the output mirror by layout/outmirror.py in 30.1 x 28.3 um (853 um^2),
+from the device forms that the core uses (layout/devices.py). In the bias
+block the reference diode and its copy-cascode copy are W=8 L=2 fingers on
+one diffusion with a shared source, the two smaller nbias copies (W=4 and
+W=6) sit beside them and a W=8 dummy closes each end. Equal W=2 units would
+have put these devices in another model bin than the W=10 L=2 sink fingers
+they feed, which raised every sink current by 13 to 21% (design notes,
+section 8.1). The W=32 PMOS pair of the ncasc line is interdigitated with
+dummies, and the bypass capacitors are the schematic's MOS capacitors,
+which take most of the block's area. Every port is labelled on metal. Each
+block passes both DRC decks, LVS and its own row (signoff/bias.toml and
+signoff/outmirror.toml).
+
+.. image:: layout_blocks.png
+
+MP's copy stays in the output mirror with its cascode and the cancel sink,
+so the core keeps its ports and the copy can sit at the output pin. Its
+match to MP is therefore not a drawn one. The random part by Pelgrom's law
+(the kit's PMOS constant of 5.856 mV um, W=120 L=1 for each, gm of 2.1 mS
+at tt) is about 1.6 uA at one sigma against the 9 uA that output_dc allows,
+and the systematic part from the copy's lower VSD is held to 3% by the
+output mirror's row. Drawing the copy among MP's fingers would move the
+output node and the pcasc line into the core for a small gain.
 
 10. Integration
 ---------------
@@ -535,8 +601,10 @@ section of a channel must change together, and the channel's output must be
 ignored for 100 ns.
 
 The output expects the input of an identical section (node a, 0.53 V at tt
-in the core block run), into which it carries an output DC error of -5.8 to
-+1.1 uA over the corners (whole run of 2026-12-24). A different load must
+in the core block run), into which it carries an output DC error of -5.0 to
++4.7 uA over the corners (dc bench, whole run of 2026-12-24, extracted).
+The input expects the output of an identical section on the same vdd, or
+else a source that follows the rule of section 6.1. A different load must
 hold out near the same voltage and present an impedance at f0 well below that
 of the output itself (30 uS and 147 fF at tt, model bench), or the gain
 falls.

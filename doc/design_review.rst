@@ -315,3 +315,64 @@ and its matching (about 0.3% of the code 4 to 5 step), the step's share of
 output noise at code 5 (6.1%), band changes through every code with a 2 ns
 break-before-make gap (settled in 20 to 50 ns), start-up with fast and slow
 supply ramps at four corners, and power (1.65 mW at tt in its netlist).
+
+5. Review of the signed-off landing
+-----------------------------------
+
+The landing that first read SIGNOFF PASS was read as netlists, layout and
+waveforms and run beyond CI. Its four findings are listed below with their
+fixes and the runs that cover them. Figures marked extracted come from the
+whole run of 2026-12-24 (`.ci/run` in a fresh clone), in which the core, the
+bias block and the output mirror are simulated from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Supply rejection is a property of the strip, not of the section. One
+       section driven by a current source gave 25.5 to 33.6 dB with nothing
+       else at in and 26.8 to 37.7 dB with 50 fF to vss (landing's netlist).
+     - New binding project row supply_rejection_alone
+     - The row judges one section with 50 fF from in to vss and again to
+       vdd. Three attempts at a balance that tracks over the corners
+       (matched sinks, L=1 mirrors, both) reached at best 27.7 dB, so no
+       change was taken into the circuit and no change of architecture
+       needed a review. The row is missed at 22.96 dB (ss_cold, extracted)
+       and stands in signoff/pending with its attempts' records.
+     - psrr bench at every corner of CI (psrr_alone_db twice,
+       psrr_ideal_db as a record), design notes section 7,
+       doc/attempts/.
+   * - 2
+     - An integrator cannot tell what a source may present at in.
+     - Missing information
+     - `make psrr-sources` runs one section at tt and at the worst corner
+       of the new row with 0 to 200 fF to vss and to vdd, and with an
+       identical preceding section on a quiet supply, into the record
+       Supply rejection against the source. The datasheet states the rule
+       for the source (section 6.1).
+     - psrr_sources bench, doc/sweep_sources.py and its tests.
+   * - 3
+     - THD was given without its split, though it is almost all second
+       harmonic.
+     - Missing information
+     - The datasheet gives HD2 and HD3 beside THD against amplitude: 2.82%
+       and 0.076% at ff_cold, code 0 (extracted).
+     - thd bench's Fourier table at every corner of CI.
+   * - 4
+     - The pending row core:spec:core_f0 was given as a tool fault, though
+       signoff holds a row of kind analog to the schematic until every cell
+       that its bench instantiates has a layout.
+     - Wrong record
+     - The bias block and the output mirror are drawn (layout/bias.py and
+       layout/outmirror.py), with their own configurations, and both
+       layouts are listed in core.toml and biquad.toml. core_f0 is met on
+       the extracted blocks (111.8 MHz at ss_hot) and has left
+       signoff/pending.
+     - signoff/core.toml, signoff/bias.toml and signoff/outmirror.toml in
+       every run of CI.

@@ -43,10 +43,10 @@ The table below is the one that `signoff run signoff/biquad.toml` writes for
 datasheets, copied by `make readme` from the last whole run (`make test` of
 2026-12-24, in a fresh clone). The core (MF bank, switches and drivers, CF,
 C_a, MP and the sinks) is simulated from its extracted layout in every row,
-in the section under test and in its preceding and load sections. The bias
-block, the output mirror and the decoder stay schematic, which is why
-signoff's status reads "on the schematic" for this configuration of kind
-models. The row model_agreement compares the Python model with those
+in the section under test and in its preceding and load sections, and so
+are the bias block and the output mirror. The decoder is a netlist of the
+kit's standard cells with no layout, which is why signoff's status reads
+"on the schematic" for this configuration. The row model_agreement compares the Python model with those
 transistors at each corner, and the logic rows come from Icarus and the
 stock OpenROAD flow, at no analog corner. Stretch rows gate nothing and are
 listed in signoff/pending where they are missed. The datasheet
@@ -82,32 +82,33 @@ model, noise and the decoder.
 <!-- end of results table -->
 
 The per-code response at typical is printed by `make` and drawn below by
-`make datasheet` (the ac bench at tt of the whole run, extracted core,
+`make datasheet` (the ac bench at tt of the whole run, extracted blocks,
 2026-12-24). Codes 0
 to 5 peak at 128.0, 118.5, 111.4, 105.6, 96.4 and 89.2 MHz.
 
 ![Bandpass response of codes 0 to 5 at tt](doc/response_tt.png)
 
 The core block run (`make core-run`, part of `make test`, extracted core,
-run of 2026-12-24 in a fresh clone) gives the small-signal values below at
+bias block and output mirror, run of 2026-12-24 in a fresh clone) gives the small-signal values below at
 tt. The last three lines come from the psrr, thd and mismatch benches of
 the whole run above.
 
 | Quantity              | Core block run, tt | Note                                          |
 |-----------------------|--------------------|-----------------------------------------------|
-| f0, code 0 / code 5   | 132.2 / 92.3 MHz   | two-port f0, held a and b                     |
+| f0, code 0 / code 5   | 132.1 / 92.2 MHz   | two-port f0, held a and b                     |
 | C_ab, code 0 / code 5 | 2.25 / 2.12 pF     | CF of about 1.8 pF is most of it              |
 | C_b, code 0 / code 5  | 0.29 / 0.25 pF     |                                               |
-| C_a, code 0           | 5.65 pF            | MP, copy, one NMOS capacitor and the pocket   |
+| C_a, code 0           | 5.67 pF            | MP, copy, one NMOS capacitor and the pocket   |
 | gm_p                  | 2.12 mS            | MP is W=120 L=1                               |
 | gm_f, MF6 / MF1       | 4.61 / 2.02 mS     | ratio 2.3                                     |
 | Transcapacitance      | 0.31 / 0.24 pF     | c12 - c21 of the two-port, code 0 / code 5    |
-| a to vss at f0        | 83.7 fF, 25 uS     | mostly the a sink                             |
-| out to vss at f0      | 72.3 fF, 33 uS     | mostly the cancel sink, cancels most of a's   |
-| b to vss at f0        | 7.3 fF, 13 uS      | the b stack                                   |
-| Supply rejection      | 46.4 dB worst      | psrr, ss_cold, see datasheet section 4        |
+| a to vss at f0        | 84.0 fF, 27 uS     | mostly the a sink                             |
+| out to vss at f0      | 87.5 fF, 34 uS     | mostly the cancel sink, cancels most of a's   |
+| b to vss at f0        | 7.6 fF, 15 uS      | the b stack                                   |
+| Supply rejection      | 46.5 dB worst      | psrr, ss_cold, strip arrangement (datasheet 6.1) |
+| Supply rejection, one section | 22.96 dB worst, missed | psrr, ss_cold, 50 fF from in to vdd (datasheet 6.1) |
 | THD, code 0           | 2.82% worst        | thd, ff_cold                                  |
-| f0 sigma over mean    | 0.84%              | mismatch, 30 samples at tt                    |
+| f0 sigma over mean    | 0.64%              | mismatch, 30 samples at tt                    |
 
 The core is drawn by layout/core.py in 99.6 x 81.7 um (8135 um^2). It passes
 the kit's KLayout DRC deck, Magic's full rules and LVS in
@@ -147,6 +148,7 @@ and then the project's own pytest tests. Other targets are listed below.
 | `make margins`    | saturation margin of every biased device, on the schematic         |
 | `make thd-sweep`  | THD against input amplitude, into doc/thd_amplitude.rst            |
 | `make iref-sweep` | f0 of every code against iref, into doc/f0_iref.rst                |
+| `make psrr-sources` | one section's supply rejection against the capacitance and supply of its source, at tt and the worst corner of the last whole run, into doc/psrr_sources.rst |
 | `make datasheet`  | results table, tables and curves of the datasheet from the last whole run (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command of this workplace, and it
@@ -179,7 +181,10 @@ The repository holds the files below.
 ## 6. Open items
 
 signoff/pending lists every row that is not met, with its measured figure
-and cause. Every part of the specification is built. The stretch rows q_low,
-band_step and supply_rejection_ip are missed, each after three or more
-recorded attempts, and the locked supply rejection is met only in the strip
-arrangement of the bench (see the datasheet, section 6.1).
+and cause. Every part of the specification is built, and every analog block
+is drawn. The project row supply_rejection_alone (one section driven by a
+current source with 50 fF to vss or to vdd) is missed after three recorded
+attempts (design notes, section 7), so the locked supply rejection is met
+only in the strip arrangement of the bench (see the datasheet, section 6.1).
+The stretch rows q_low, band_step and supply_rejection_ip are missed, each
+after three or more recorded attempts.
