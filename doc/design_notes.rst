@@ -300,9 +300,30 @@ referred to its input, so 30 dB allows 0.632 uA.
    A 10 uS conductance from b to vss moved e0 by -0.35 uA (real) and 10 fF
    by -j0.16 uA, so a conductance at b appears in quadrature with one at
    a. A 1 nF cap on ncasc gained 1.3 dB at ss_cold, and an L=0.5 cascode
-   gained 1.5 dB at ss_cold but lost 1.1 dB at ff_cold. A section that meets the row needs the b sink's output
-   admittance held small at node a's lowest level (0.28 V), which the
-   present headroom does not allow.
+   gained 1.5 dB at ss_cold but lost 1.1 dB at ff_cold. A section that
+   meets the row needs the b sink's output admittance held small at node
+   a's lowest level (0.28 V), which the present headroom does not allow.
+
+7.4 The nbias line after drawing
+   Splits on copies of the netlists of the whole run with the drawn bias
+   block and output mirror (ideal resistors and capacitors, not kept)
+   found a second error path: the drains of the a sink and of the cancel
+   sink follow vdd, and their drain-gate capacitance puts the tone on
+   the nbias line, which every sink shares. This gives the largest
+   imaginary part of e0, about +j0.5 uA at tt and +j1.0 uA at ss_cold,
+   where node a at 0.28 V holds those sinks at the edge of triode. A
+   candidate for later work combines four changes: the gates of the a
+   sink and of the cancel sink each on their own copy of nbias filtered
+   to vss (about 20 kOhm and 2 pF), every nbias mirror at L=1 in place
+   of L=2 at the same width, 5 pF more on ncasc, and about 5 fF from out
+   to vss. On those copies it gave 30.1 to 37.6 dB at the five corners
+   (least at ff_cold, 50 fF to vss), and 29.0 dB at ff_cold without the
+   5 fF. That margin is too thin to count on before the filter lines are
+   drawn as MOS devices, and the change moves the core, the bias block
+   and the output mirror together, so it is not a recorded attempt and
+   was not taken into the circuit; the row stays in signoff/pending
+   while the channel, the drawn macro and the power-down mode are built,
+   and the candidate is taken up after them.
 
 
 8. Bias block and output mirror drawn
@@ -349,7 +370,7 @@ mirror with the kit's models (not kept), on 2026-12-24.
    wire loads gone, the single-section figure at tt moved from 30.1 dB
    (50 fF to vss) and 33.6 dB (50 fF to vdd) to 33.2 and 28.9 dB, and at
    ss_cold from 36.8 and 25.4 dB to 30.0 and 22.96 dB (whole run of
-   2026-12-24). Which of the drawn parasitics moved the balance was not
-   split by runs. The estimated loads (20 fF from out to vdd, 10 fF from a
+   2026-12-24). The estimated loads (20 fF from out to vdd, 10 fF from a
    to vdd and the bias lines' 15 to 40 fF) gave way to the drawn
-   parasitics. Which of them moved the balance was not split by runs.
+   parasitics; section 7.4 names the path through the nbias line that the
+   splits found.

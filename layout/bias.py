@@ -197,13 +197,7 @@ def draw():
 
     track_xs = {net: [] for net in high_tracks}
     for device in (mirror, rp, pd, pcap):
-        for i, net in enumerate(device.columns):
-            if net == "vdd":
-                device.strip(i, ring_y1 + TAP / 2)
-            else:
-                device.strip(i, high_tracks[net] - 0.18)
-                via1(device.centres[i], high_tracks[net])
-                track_xs[net].append(device.centres[i])
+        device.to_tracks(high_tracks, track_xs, rail="vdd", rail_y=ring_y1 + TAP / 2)
     for net, y in high_tracks.items():
         track(y, track_xs[net] + [risers[net]])
         via2(risers[net], y)

@@ -7,8 +7,8 @@ import math
 import klayout.db as db
 
 from devices import (BUS_GAP, BUS_H, ENDCAP, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build, centroid_order,
-                     cuts, fit, hbar, interleave, label, mos, nm, shapes, tap, tap_ring, track, tracks, vbar, via1,
-                     via2, via3)
+                     cuts, fit, hbar, interleave, label, mos, nm, paired_row, shapes, tap, tap_ring, track, tracks, vbar,
+                     via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -162,14 +162,7 @@ def draw():
         driver_x.append(x1)
         x = x1
     # The top row (MP, cascode, sinks) widens the pocket where it is longer
-    mp_columns, mp_gates = ["vdd"], []
-    for _ in range(MP_DUMMIES):
-        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
-    for _ in range(MP_FINGERS // 2):
-        mp_columns += ["b", "vdd"]
-        mp_gates += ["a", "a"]
-    for _ in range(MP_DUMMIES):
-        mp_columns, mp_gates = mp_columns + ["vdd"], mp_gates + ["dummy"]
+    mp_columns, mp_gates = paired_row("vdd", "b", "a", MP_FINGERS, MP_DUMMIES)
     sink_columns, sink_gates = ["vss"], []
     for unit in interleave(SINK_A_FINGERS // 2, SINK_B_FINGERS // 2):
         sink_columns += ["a" if unit == "a" else "bs", "vss"]
@@ -463,9 +456,7 @@ def draw():
         via1(casc.centres[i], y)
         if net == "b":
             b_xs.append(casc.centres[i])
-    for i, net in enumerate(sink.columns):
-        sink.strip(i, sink_tracks[net] - 0.18)
-        via1(sink.centres[i], sink_tracks[net])
+    sink.to_tracks(sink_tracks, {})
     assert min(b_xs) - 0.3 > a_up + 0.5, "the b track crosses the a riser"
     hbar("m2", min(b_xs) - 0.3, max(b_xs) + 0.3, b_track, TRACK)
 

@@ -147,6 +147,17 @@ class Device:
         """Extends the m1 of column i to y_end."""
         vbar("m1", self.centres[i], min(y_end, self.y + 0.02), max(y_end, self.top - 0.02), STRIP)
 
+    def to_tracks(self, tracks, xs, offset=-0.18, rail=None, rail_y=None):
+        """Takes each column's m1 to its net's m2 track with a via1 there and
+        notes the via's x under xs[net]; columns of net rail go to rail_y."""
+        for i, net in enumerate(self.columns):
+            if net == rail:
+                self.strip(i, rail_y)
+                continue
+            self.strip(i, tracks[net] + offset)
+            via1(self.centres[i], tracks[net])
+            xs.setdefault(net, []).append(self.centres[i])
+
     def segment(self, net):
         return next(segment for segment in self.segments if segment["net"] == net)
 
@@ -216,6 +227,14 @@ def mos(kind, x, y, w, l, columns, gates, bus="top", pads=None):
         box("m1", *m1)
         device.segments.append({"net": net, "x1": m1[0], "x2": m1[2], "yc": yc})
     return device
+
+
+def paired_row(rail, drain, gate, fingers, dummies):
+    """Columns and gate nets of a row of finger pairs whose sources share the
+    rail, with `dummies` dummy gates on the rail at each end."""
+    columns = [rail] * (1 + dummies) + [drain, rail] * (fingers // 2) + [rail] * dummies
+    gates = ["dummy"] * dummies + [gate] * (fingers // 2 * 2) + ["dummy"] * dummies
+    return columns, gates
 
 
 def tap(kind, x1, y1, x2, y2, contacts=True):

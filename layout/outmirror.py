@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 import klayout.db as db
 
-from devices import BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, label, mos, shapes, tap_ring, track, tracks, vbar, via1
+from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, label, mos, paired_row, shapes, tap_ring, track,
+                     tracks, vbar, via1)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -45,23 +46,14 @@ def draw():
     sink_columns = ["vss"] + ["out", "vss"] * (SINK_FINGERS // 2)
     sink = mos("n", 0, 0, SINK_W / SINK_FINGERS, SINK_L, sink_columns, ["nbias"] * SINK_FINGERS, bus="bottom")
     sink_tracks = tracks(["vss", "out"], sink.top + 0.55)
-    for i, net in enumerate(sink.columns):
-        sink.strip(i, sink_tracks[net] + 0.18)
-        via1(sink.centres[i], sink_tracks[net])
+    sink.to_tracks(sink_tracks, {}, offset=0.18)
     nbias_bus = sink.segment("nbias")
     label("m1", "nbias", nbias_bus["x1"] + 0.2, nbias_bus["yc"])
 
     # ------------------------------------------------------------------
     # Copy and cascode in one n-well, inside an n-tap ring on vdd
     # ------------------------------------------------------------------
-    copy_columns, copy_gates = ["vdd"], []
-    for _ in range(COPY_DUMMIES):
-        copy_columns, copy_gates = copy_columns + ["vdd"], copy_gates + ["dummy"]
-    for _ in range(COPY_FINGERS // 2):
-        copy_columns += ["oc", "vdd"]
-        copy_gates += ["a", "a"]
-    for _ in range(COPY_DUMMIES):
-        copy_columns, copy_gates = copy_columns + ["vdd"], copy_gates + ["dummy"]
+    copy_columns, copy_gates = paired_row("vdd", "oc", "a", COPY_FINGERS, COPY_DUMMIES)
     casc_columns = ["oc"] + ["out", "oc"] * (CASC_FINGERS // 2)
 
     ring_y1 = sink_tracks["out"] + 0.5
@@ -81,19 +73,11 @@ def draw():
     label("m1", "vdd", ring_x1 + TAP / 2, (ring_y1 + ring_y2) / 2)
 
     # copy sources on the ring, drains and cascode columns on their tracks
-    oc_xs, out_xs = [], []
-    for i, net in enumerate(copy.columns):
-        if net == "vdd":
-            copy.strip(i, ring_y1 + TAP / 2)
-        else:
-            copy.strip(i, copy_tracks[net] - 0.18)
-            via1(copy.centres[i], copy_tracks[net])
-            oc_xs.append(copy.centres[i])
+    xs = {"oc": [], "out": []}
+    copy.to_tracks(copy_tracks, xs, rail="vdd", rail_y=ring_y1 + TAP / 2)
     copy.tie_dummies("dummy")
-    for i, net in enumerate(casc.columns):
-        casc.strip(i, copy_tracks[net] - 0.18)
-        via1(casc.centres[i], copy_tracks[net])
-        (oc_xs if net == "oc" else out_xs).append(casc.centres[i])
+    casc.to_tracks(copy_tracks, xs)
+    oc_xs, out_xs = xs["oc"], xs["out"]
     track(copy_tracks["oc"], oc_xs)
 
     a_bus = copy.segment("a")
