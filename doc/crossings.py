@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CI_CONFIGS = ["signoff/biquad.limits.toml", "signoff/biquad.toml"]
-BENCHES = ["ac", "thd", "psrr", "step", "startup"]
+BENCHES = ["ac", "dc", "thd", "psrr", "step", "startup"]
 MARGIN_BENCH = "margins"
 OUT = Path("build/crossings")
 
@@ -85,6 +85,24 @@ def list_table(rows: list[list[str]], keep: list[str]) -> str:
 # ------------------------------------------------------------------------------
 
 
+def run_outcome(returncode: int, table: str | None, tail: str) -> tuple[str, str]:
+    """The table of one run and an error. signoff sim exits 1 when a row
+    misses, so a table with a missed row stands with exit 1; any other
+    non-zero exit, or no table, is a failed run."""
+    if table is None:
+        return "", f"the run failed (exit {returncode}), no table: {tail}"
+    try:
+        statuses = [row[-1] for row in read_table(table)[1:]]
+    except ValueError as problem:
+        return "", f"the run failed (exit {returncode}): {problem}"
+    missed = any(status.startswith("missed") for status in statuses)
+    if returncode == 0 and not missed:
+        return table, ""
+    if returncode == 1 and missed:
+        return table, ""
+    return "", f"the run failed (exit {returncode}, a missed row: {missed}): {tail}"
+
+
 def simulate(benches: list[str], corner: str, folder: Path, schematic: bool) -> tuple[str, str]:
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1",
                "--out", str(folder)]
@@ -92,10 +110,8 @@ def simulate(benches: list[str], corner: str, folder: Path, schematic: bool) -> 
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     table = ROOT / folder / "spec" / "table.md"
-    if result.returncode != 0 or not table.is_file():
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        return "", f"the run failed (exit {result.returncode}): " + " ".join(tail)
-    return table.read_text(), ""
+    tail = " ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
+    return run_outcome(result.returncode, table.read_text() if table.is_file() else None, tail)
 
 
 def section(title: str, text: str, error: str, keep: list[str]) -> tuple[str, bool]:
@@ -137,10 +153,13 @@ def main() -> int:
         f"The benches below were run once at each crossing on {today} by",
         "`make crossings`, with the configuration benches/crossings.toml (the",
         "sign-off configuration with the crossing corners added). Each table is",
-        "signoff's own for that corner, failures included. Rows that the",
+        "signoff's own for that corner, misses included. Rows that the",
         "specification states at typical alone (power, function_typical) are shown",
-        "at every crossing for information. The netlist (schematic or extracted",
-        "core) is named in each Status cell.",
+        "at every crossing for information. Section 1 simulates the core, the bias",
+        "block and the output mirror from their extracted layouts and the decoder",
+        "from its netlist of kit cells; because the decoder has no layout,",
+        "signoff's Status cell reads \"on the schematic\" for every row. Section 2",
+        "runs on the schematic of every block.",
         "",
         "1. Benches at the crossings",
         "---------------------------",

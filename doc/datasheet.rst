@@ -326,7 +326,7 @@ whole run of 2026-12-24).
 3.3 Crossings
 ~~~~~~~~~~~~~
 
-Every bench was run once at nine crossings of the specification's ranges
+Every bench was run once at eight crossings of the specification's ranges
 (`make crossings`), with the saturation margin of every biased device on the
 schematic. The full record is the crossing record (Crossing runs, sections 1
 and 2).
@@ -422,7 +422,10 @@ One section, current source with 50 fF from in to vdd          23.0 to 28.9 dB  
 =============================================================  ================  ==================================
 
 The row supply_rejection_alone is missed at every corner, by most at
-ss_cold, after three recorded attempts (design notes, section 7). A source
+ss_cold, after three recorded attempts (design notes, section 7). Over the
+eight crossings (crossing run of 2026-12-24, same blocks) one section gives
+24.9 to 36.7 dB with 50 fF to vss, 20.2 to 28.5 dB with 50 fF to vdd and
+20.2 to 28.6 dB from the ideal source, least at sf_cold. A source
 capacitance to vss partly cancels the section's own supply current, and one
 to vdd draws almost none, because node a follows vdd. The record Supply
 rejection against the source (`make psrr-sources`) gives one section at tt
@@ -438,9 +441,10 @@ follows is:
   be driven by an identical section on the same vdd (the strip arrangement,
   46.5 dB or more). That section can serve as a buffer between the channel
   and its source.
-- A section driven directly by another source keeps 29 to 33 dB only with
-  about 50 fF from in to vss and nothing larger to vdd, and 23 dB at
-  ss_cold from an ideal source.
+- A section driven directly by another source keeps 29 to 33 dB at the
+  corners of CI only with about 50 fF from in to vss and nothing larger to
+  vdd (24.9 dB at sf_cold, a crossing), and 23 dB at ss_cold from an
+  ideal source.
 - An identical preceding section on a separate, quiet supply gives 18.0 to
   20.1 dB, so the first section and its source must share the supply
   branch, as the sections of a channel do.

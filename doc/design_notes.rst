@@ -374,3 +374,13 @@ mirror with the kit's models (not kept), on 2026-12-24.
    to vdd and the bias lines' 15 to 40 fF) gave way to the drawn
    parasitics; section 7.4 names the path through the nbias line that the
    splits found.
+
+8.6 Crossing record after the dc bench
+   When output_dc moved to its own operating-point bench, the crossing
+   runs kept their old list of benches, so the crossing record had no
+   output_dc, and the first crossing run with supply_rejection_alone
+   wrote no tables at all, because signoff sim exits 1 on a missed row
+   and the record took any non-zero exit for a failed run. The summary
+   of the crossings failed on the missing row. The crossing runs now
+   include the dc bench, and a table stands at exit 1 only when it holds
+   a missed row; any other exit, or no table, is still a failed run.

@@ -90,7 +90,7 @@ The findings of the first review are listed in the table below.
      - startup bench prints VDS minus VDSAT of every biased analog device at
        codes 0 and 5 at every corner (MOS capacitors, switches and logic
        are left out). Since then the margins bench prints them at the
-       corners of CI and at nine crossings (the crossing record, section 2).
+       corners of CI and at eight crossings (the crossing record, section 2).
    * - 10
      - A slip in a drawn block's schematic moves no simulated figure.
      - Test coverage
@@ -185,8 +185,8 @@ marked extracted from the whole run quoted in README.
        crossings, the least being MP at fs_hot, code 4 (schematic margins
        bench, crossing run of 2026-12-24).
      - margins bench with the row saturation_margin (at least 50 mV) in
-       `make margins` and `make crossings`, ac bench (function, output_dc)
-       at every corner in CI.
+       `make margins` and `make crossings`, ac bench (function) and dc bench
+       (output_dc) at every corner in CI.
    * - 2
      - Supply rejection 2 to 3.5 dB short, and 8.9 to 10 dB with the tone
        on the IP's own supply alone. The locked figure relied on about
@@ -279,7 +279,7 @@ and its findings were taken into the runs before the drawn core was merged.
        lower threshold. The replica sits 23 mV above node a at fs_hot, and
        the b sink keeps 0.071 V at sf_cold, the least of every device and
        corner (schematic margins bench). No change.
-     - margins bench (row saturation_margin) and ac bench (output_dc) at
+     - margins bench (row saturation_margin) and dc bench (output_dc) at
        the crossings.
    * - 3
      - MP's headroom is worst at code 4 (MF2, two units without the current

@@ -59,3 +59,39 @@ def test_failed_run_is_written_and_flagged():
 def test_corner_description():
     corner = {"name": "fs_hot", "process": "fs", "vdd": 1.62, "temp": 85}
     assert crossings.describe(corner) == "fs, 1.62 V, 85 C, passives nominal"
+
+
+# ------------------------------------------------------------------------------
+# A run's outcome: signoff sim exits 1 when a row misses
+# ------------------------------------------------------------------------------
+MET = TABLE.replace("missed on the schematic", "met on the schematic")
+
+
+def test_table_with_a_miss_stands_at_exit_1():
+    table, error = crossings.run_outcome(1, TABLE, "")
+    assert error == "" and table == TABLE
+
+
+def test_table_all_met_stands_at_exit_0():
+    table, error = crossings.run_outcome(0, MET, "")
+    assert error == "" and table == MET
+
+
+def test_exit_1_with_every_row_met_fails():
+    table, error = crossings.run_outcome(1, MET, "crash")
+    assert table == "" and "exit 1" in error
+
+
+def test_exit_0_with_a_missed_row_fails():
+    table, error = crossings.run_outcome(0, TABLE, "")
+    assert table == "" and "exit 0" in error
+
+
+def test_exit_2_fails_even_with_a_table():
+    table, error = crossings.run_outcome(2, TABLE, "")
+    assert table == "" and "exit 2" in error
+
+
+def test_missing_or_garbled_table_fails():
+    assert crossings.run_outcome(1, None, "no deck")[1].startswith("the run failed")
+    assert crossings.run_outcome(0, "f0 = 1\n", "")[1].startswith("the run failed")
