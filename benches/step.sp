@@ -20,6 +20,12 @@ set num_threads=1
 * Runs: input step at code 0, input step at code 5, and (run 8) a band change
 * from code 0 to code 5 at 20 ns with no input. The control language compares
 * numbers only, so the band change has a number of its own.
+* Time steps and windows: an input step rings down in about 25 ns, so 250 ns
+* with the tail over its last 50 ns leaves room to measure up to about 190 ns
+* against the 150 ns limit, and 0.1 ns steps give the settling time of the
+* 0.05 ns steps to 0.01 ns (tt). At 0.1 ns steps the band change read 337 ns
+* in place of 57 ns (tt), so it keeps 0.05 ns; it settles by about 80 ns, and
+* its tail is taken from 250 ns.
 foreach run 0 5 8
   if $run = 8
     alterparam code = 0
@@ -27,19 +33,25 @@ foreach run 0 5 8
     alterparam amplitude = 0
     set figure = code_settle_ns
     set start = 20.1n
+    set tmax = 0.05n
+    set tail_from = 250n
+    set tstop = 300n
   else
     alterparam code = $run
     set figure = settle_ns
     set start = 10.1n
+    set tmax = 0.1n
+    set tail_from = 200n
+    set tstop = 250n
   end
   reset
-  tran 0.05n 400n 0 0.05n
+  tran $tmax $tstop 0 $tmax
 
   * Settling is taken about the value the output settles to, which holds a
   * DC tail of about 1% of the step, so a band about zero would never close.
   let tail = 0
   let last = 0
-  meas tran tail avg i(vout) from=350n to=400n
+  meas tran tail avg i(vout) from=$tail_from to=$tstop
   let error = abs(i(vout) - tail)
   meas tran last when error=0.2u fall=last
   if last > 0
@@ -50,7 +62,7 @@ foreach run 0 5 8
   * Largest excursion that the band change sends into the next section
   if $run = 8
     let peak = 0
-    meas tran peak max error from=$start to=400n
+    meas tran peak max error from=$start to=$tstop
     if peak > 0
       let code_peak_ua = peak*1e6
       echo "code_peak_ua = $&code_peak_ua"
