@@ -126,11 +126,11 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - Status
    * - top-band f0 (code 0), extracted core
      - at least 90
-     - 107.55
+     - 107.5
      - MHz
      - ss_hot
-     - 107.55
-     - 149.59
+     - 107.5
+     - 149.72
      - met on the schematic
    * - f0 of code 0 over f0 of code 5
      - at least 1.25
@@ -138,47 +138,47 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - 
      - ff_cold
      - 1.4112
-     - 1.4465
+     - 1.4461
      - met on the schematic
    * - smallest fall of f0 from one code to the next, codes 0 to 5
      - at least 0.1
-     - 4.9463
+     - 4.9516
      - %
      - ff_cold
-     - 4.9463
-     - 9.0992
+     - 4.9516
+     - 9.0442
      - met on the schematic
    * - top-band f0 sigma over mean, no trim, mismatch at typical
      - at most 0.02
-     - 0.0083963
+     - 0.0063995
      - 
      - tt, sigma/mean of 30 samples
-     - 0.0083963
-     - 0.0083963
+     - 0.0063995
+     - 0.0063995
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 0
      - at most 3
-     - 2.8224
+     - 2.8215
      - %
      - ff_cold
-     - 2.5224
-     - 2.8224
+     - 2.535
+     - 2.8215
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 5
      - at most 3
-     - 1.9677
+     - 1.9655
      - %
      - ff_cold
-     - 1.6641
-     - 1.9677
+     - 1.6737
+     - 1.9655
      - met on the schematic
    * - output from a 20 uA input tone over output from a 20 mV supply tone, both at f0, code 0, extracted core
      - at least 30
-     - 46.431
+     - 46.533
      - dB
      - ss_cold
-     - 46.431
-     - 67.073
+     - 46.533
+     - 63.96
      - met on the schematic
    * - whole circuit, idle, taken from a transient after start-up
      - at most 2
@@ -190,19 +190,19 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met on the schematic
    * - least Q over codes 0 to 5
      - at least 1.5
-     - 1.4123
+     - 1.4092
      - 
      - ss_hot
-     - 1.4123
-     - 2.3691
+     - 1.4092
+     - 2.3681
      - missed on the schematic (stretch)
    * - greatest Q over codes 0 to 5
      - at most 4
-     - 2.3691
+     - 2.3681
      - 
      - ff_cold
-     - 1.4123
-     - 2.3691
+     - 1.4092
+     - 2.3681
      - met on the schematic (stretch)
    * - codes whose band is the one selected, of 8
      - at least 8
@@ -214,35 +214,35 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met on the schematic
    * - worst distance of the peak gain from 0 dB, codes 0 and 5
      - at most 2
-     - 0.79064
+     - 0.7884
      - dB
      - ss_cold
-     - 0.083689
-     - 0.79064
+     - 0.075032
+     - 0.7884
      - met on the schematic
    * - time for the output to ring down to 1% of a 20 uA input step, codes 0 and 5
      - at most 150
-     - 26.456
+     - 26.47
      - ns
      - ss_hot
-     - 19.332
-     - 26.456
+     - 19.324
+     - 26.47
      - met on the schematic
    * - time from the supply ramp's end until the supply current is within 1% of its final value
      - at most 2
-     - 0.65276
+     - 0.65985
      - us
      - fs_hot
-     - 0.49918
-     - 0.65276
+     - 0.517
+     - 0.65985
      - met on the schematic
    * - model top-band f0 against the transistors at the same corner
      - at most 5
-     - 0.88105
+     - 0.88155
      - %
      - ss_cold
-     - 0.71538
-     - 0.88105
+     - 0.71675
+     - 0.88155
      - met on the schematic
    * - self-checking bench failures against the decoder's model
      - at most 0
@@ -286,27 +286,35 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met
    * - output DC current into the next section, codes 0 and 5
      - at least -9, at most 9
-     - -5.8248
+     - -5.018
      - uA
      - ss_cold
-     - -5.8248
-     - 1.1472
+     - -5.018
+     - 4.7149
      - met on the schematic
    * - supply rejection with the tone on the IP's own supply only, code 0
      - at least 30
-     - 8.8247
+     - 9.7581
      - dB
      - ss_cold
-     - 8.8247
-     - 12.15
+     - 9.7581
+     - 13.273
      - missed on the schematic (stretch)
+   * - supply rejection of one section driven by a current source with 50 fF to vss or to vdd, code 0
+     - at least 30
+     - 22.957
+     - dB
+     - ss_cold
+     - 22.957
+     - 37.446
+     - missed on the schematic
    * - smallest step of f0 between adjacent codes, codes 0 to 5
      - at least 5
-     - 4.9463
+     - 4.9516
      - %
      - ff_cold
-     - 4.9463
-     - 9.0992
+     - 4.9516
+     - 9.0442
      - missed on the schematic (stretch)
 
 .. end of results table
@@ -489,7 +497,7 @@ f0 moves by 20 to 27% for a 40% change of iref, while Q moves by less than
 ~~~~~~~~~~~~
 
 The startup bench ramps vdd from 0 in 1 us with iref and the code applied.
-The supply current is within 1% of its final value at most 0.65 us after the
+The supply current is within 1% of its final value at most 0.66 us after the
 ramp's end at every corner (whole run of 2026-12-24, extracted blocks). The
 IP draws 1.66 mW at tt, idle.
 
@@ -615,7 +623,7 @@ falls.
 
 A fourth-order channel of two identical sections on one supply is
 predicted by the model in the last table of section 5, at every corner of
-the whole run. At tt it is centred at 129.0 MHz with -0.65 dB of peak gain
-and 36.8 MHz between its -3 dB points. The two sections share their supply,
+the whole run. At tt it is centred at 129.0 MHz with -0.63 dB of peak gain
+and 36.9 MHz between its -3 dB points. The two sections share their supply,
 which is also the arrangement in which the supply rejection of section 6.1
 holds.
