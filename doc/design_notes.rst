@@ -288,8 +288,8 @@ referred to its input, so 30 dB allows 0.632 uA.
    spread of f0 depends on. Both together gave 25.8 dB, with the real part
    at -0.73 uA at ff_cold. None reaches 30 dB, so the row stays in
    signoff/pending with the built design's best figure, and no change was
-   taken into the circuit. Each attempt has its record under doc/attempts/,
-   which the row's out_of_reach lists.
+   taken into the circuit. Each attempt has its record (Supply rejection
+   alone, attempts 1 to 3), which the row's out_of_reach lists.
 
 7.3 What limits the section
    With the b sink and its cascode cut off from b at AC (a 1 H series

@@ -346,8 +346,10 @@ bias block and the output mirror are simulated from their extracted layouts.
        needed a review. The row is missed at 22.96 dB (ss_cold, extracted)
        and stands in signoff/pending with its attempts' records.
      - psrr bench at every corner of CI (psrr_alone_db twice,
-       psrr_ideal_db as a record), design notes section 7,
-       doc/attempts/.
+       psrr_ideal_db as a record) and at the eight crossings (crossing
+       record, section 1; least 20.17 dB at sf_cold, extracted, crossing
+       run of 2026-12-24), design notes section 7, and the attempt
+       records of supply_rejection_alone.
    * - 2
      - An integrator cannot tell what a source may present at in.
      - Missing information
