@@ -50,7 +50,10 @@ eout    out    0      a      0      1
 set num_threads=1
 op
 
-* saturation margins of the bench devices (the PMOS report VSD and VSDSAT)
+* saturation margins of the bench devices (the PMOS report VSD and VSDSAT).
+* The probes name only the deck's own devices, which stand outside the block
+* under test; the extracted bias block is reached through its lines alone, so
+* the renumbering of its devices by extraction leaves these names in place.
 let sink_a = v(a) - @m.xsa.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_b = v(bs) - @m.xsb.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_b = v(b) - v(bs) - @m.xsbc.msky130_fd_pr__nfet_01v8[vdsat]

@@ -431,9 +431,10 @@ One section, current source with 50 fF from in to vdd          23.0 to 28.9 dB  
 
 The row supply_rejection_alone is missed at every corner, by most at
 ss_cold, after three recorded attempts (design notes, section 7). Over the
-eight crossings (crossing run of 2026-12-24, same blocks) one section gives
-24.9 to 36.7 dB with 50 fF to vss, 20.2 to 28.5 dB with 50 fF to vdd and
-20.2 to 28.6 dB from the ideal source, least at sf_cold. A source
+eight crossings (crossing run of 2026-12-24, extracted core, bias block
+and output mirror) one section gives 24.9 to 36.7 dB with 50 fF to vss,
+20.2 to 28.5 dB with 50 fF to vdd and 20.2 to 28.6 dB from the ideal
+source, least at sf_cold. A source
 capacitance to vss partly cancels the section's own supply current, and one
 to vdd draws almost none, because node a follows vdd. The record Supply
 rejection against the source (`make psrr-sources`) gives one section at tt

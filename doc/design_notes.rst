@@ -391,7 +391,8 @@ mirror with the kit's models (not kept), on 2026-12-24.
    fault undamped_core, which reruns it at every corner on two of the
    eight cores, took 799 s. Every run used 0.05 ns steps over 400 ns. The
    input steps now run at 0.1 ns over 250 ns (settling 19.809 and 22.718
-   ns at tt, against 19.801 and 22.713), and the band change keeps
+   ns at tt, against 19.801 and 22.713; `signoff sim` of the step bench on
+   the extracted blocks, 2026-12-24), and the band change keeps
    0.05 ns over 300 ns, because at 0.1 ns it read 337 ns in place of
    57 ns. At tt the bench took 148 s in place of 278 s (both beside a
    second run), and the fault still reads 176 ns for one code and no

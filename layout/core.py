@@ -222,12 +222,8 @@ def draw():
     # ------------------------------------------------------------------
     # Switch and MF columns to their tracks
     # ------------------------------------------------------------------
-    for i, net in enumerate(switch.columns):
-        switch.strip(i, sw_tracks[net] + 0.18)
-        via1(switch.centres[i], sw_tracks[net])
-    for i, net in enumerate(mf.columns):
-        mf.strip(i, mf_tracks[net] - 0.18)
-        via1(mf.centres[i], mf_tracks[net])
+    switch.to_tracks(sw_tracks, offset=0.18)
+    mf.to_tracks(mf_tracks)
 
     for net, y in sw_tracks.items():
         xs = [switch.centres[i] for i, n in enumerate(switch.columns) if n == net]
@@ -412,14 +408,9 @@ def draw():
 
     # MP drains on the b track, sources on the n-well ring
     b_track = ph + 0.1
-    b_xs = []
-    for i, net in enumerate(mp.columns):
-        if net == "vdd":
-            mp.strip(i, ph - ring_n)
-        else:
-            mp.strip(i, b_track - 0.18)
-            via1(mp.centres[i], b_track)
-            b_xs.append(mp.centres[i])
+    top_xs = {"b": []}
+    mp.to_tracks({"b": b_track}, top_xs, rail="vdd", rail_y=ph - ring_n)
+    b_xs = top_xs["b"]
     mp.tie_dummies("dummy")
     box("nwell", mp_x - 1.0, ph, mp.right + 1.0, mp.top + 0.7)
 
@@ -450,13 +441,8 @@ def draw():
     hbar("m4", cf_x + CF_SIDE - 1.0, b_stack + 0.25, b_bus["yc"], 0.8)
 
     # cascode and sink columns to their tracks
-    for i, net in enumerate(casc.columns):
-        y = b_track if net == "b" else sink_tracks["bs"]
-        casc.strip(i, y - 0.18)
-        via1(casc.centres[i], y)
-        if net == "b":
-            b_xs.append(casc.centres[i])
-    sink.to_tracks(sink_tracks, {})
+    casc.to_tracks({"b": b_track, "bs": sink_tracks["bs"]}, top_xs)
+    sink.to_tracks(sink_tracks)
     assert min(b_xs) - 0.3 > a_up + 0.5, "the b track crosses the a riser"
     hbar("m2", min(b_xs) - 0.3, max(b_xs) + 0.3, b_track, TRACK)
 

@@ -147,16 +147,18 @@ class Device:
         """Extends the m1 of column i to y_end."""
         vbar("m1", self.centres[i], min(y_end, self.y + 0.02), max(y_end, self.top - 0.02), STRIP)
 
-    def to_tracks(self, tracks, xs, offset=-0.18, rail=None, rail_y=None):
-        """Takes each column's m1 to its net's m2 track with a via1 there and
-        notes the via's x under xs[net]; columns of net rail go to rail_y."""
+    def to_tracks(self, tracks, xs=None, offset=-0.18, rail=None, rail_y=None):
+        """Takes each column's m1 to its net's m2 track with a via1 there and,
+        given xs, notes the via's x under xs[net]; columns of net rail go to
+        rail_y."""
         for i, net in enumerate(self.columns):
             if net == rail:
                 self.strip(i, rail_y)
                 continue
             self.strip(i, tracks[net] + offset)
             via1(self.centres[i], tracks[net])
-            xs.setdefault(net, []).append(self.centres[i])
+            if xs is not None:
+                xs.setdefault(net, []).append(self.centres[i])
 
     def segment(self, net):
         return next(segment for segment in self.segments if segment["net"] == net)

@@ -46,7 +46,7 @@ def draw():
     sink_columns = ["vss"] + ["out", "vss"] * (SINK_FINGERS // 2)
     sink = mos("n", 0, 0, SINK_W / SINK_FINGERS, SINK_L, sink_columns, ["nbias"] * SINK_FINGERS, bus="bottom")
     sink_tracks = tracks(["vss", "out"], sink.top + 0.55)
-    sink.to_tracks(sink_tracks, {}, offset=0.18)
+    sink.to_tracks(sink_tracks, offset=0.18)
     nbias_bus = sink.segment("nbias")
     label("m1", "nbias", nbias_bus["x1"] + 0.2, nbias_bus["yc"])
 
