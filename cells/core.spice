@@ -78,13 +78,33 @@ xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    nf=4 ad=7.98  as
 * Sinks
 * ------------------------------------------------------------------------------
 * The a sink sets the MF current. 12.5 reference units as 10 fingers of W=10
-* L=2, smaller than the cancel sink, so that the supply currents at a and out
+* L=1, smaller than the cancel sink, so that the supply currents at a and out
 * cancel at f0.
-xsa    a   nbias vss vss  sky130_fd_pr__nfet_01v8 w=100  l=2    nf=10 ad=14.5  as=14.5  pd=102.9  ps=102.9
-* 15 reference units for MP's 300 uA, 12 fingers of W=10 L=2
-xsb    bs  nbias vss vss  sky130_fd_pr__nfet_01v8 w=120  l=2    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
+xsa    a   nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=100  l=1    nf=10 ad=14.5  as=14.5  pd=102.9  ps=102.9
+* 15 reference units for MP's 300 uA, 12 fingers of W=10 L=1
+xsb    bs  nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * cascode at 17.5 x the W=0.6 ncasc diode, kept small because its drain junction
 * couples b to vss
 xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.52  as=1.52  pd=11.08  ps=11.08
+
+* ------------------------------------------------------------------------------
+* Sink gate filters
+* ------------------------------------------------------------------------------
+* Each sink gate sits on its own copy of nbias, low-passed near 1 MHz. The a
+* sink's drain follows vdd, and its gate-drain capacitance would put the supply
+* tone on the shared nbias line, which every sink turns into current. The
+* resistor is a narrow nfet in triode (about 10 kOhm at tt), whose gate on vdd
+* couples only its 1 fF of gate area into the 6 pF line.
+xra    nbias   vdd nbias_a vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xcfa1  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfa2  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfa3  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfa4  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+
+xrb    nbias   vdd nbias_b vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xcfb1  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfb2  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfb3  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfb4  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 .ends core

@@ -17,8 +17,24 @@ xcc    out   pcasc oc    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29    as=2
 * ------------------------------------------------------------------------------
 * Cancel sink
 * ------------------------------------------------------------------------------
-* identical to the b sink as drawn, 12 fingers of W=10 L=2, so it takes MP's
+* identical to the b sink as drawn, 12 fingers of W=10 L=1, so it takes MP's
 * current and the output carries no DC current
-xcs    out   nbias vss   vss  sky130_fd_pr__nfet_01v8 w=120 l=2    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
+xcs    out   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=120 l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
+
+* Gate filter, as for the core's sinks, because this drain follows vdd too
+xrc    nbias vdd   nbias_c vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xcfc1  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfc2  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfc3  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcfc4  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
+
+* ------------------------------------------------------------------------------
+* Balance trim
+* ------------------------------------------------------------------------------
+* About 11 fF from out to vss sets the section's own supply error in
+* quadrature near half the current that 50 fF at in draws, so a source with
+* 50 fF to vss or to vdd stays 30 dB down. Out follows vdd through the next
+* section's input, so this capacitor draws supply current into the output.
+xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 .ends outmirror

@@ -115,7 +115,7 @@ xsw6p  s6  g6   a   a    sky130_fd_pr__nfet_01v8 w=30   l=0.15 nf=4 ad=4.35  as=
 * needs at fs_hot, and band 1 gets a step of f0 below band 2 of the same size.
 * The source is referred to vdd and its switch sits in the pocket, so at the
 * other codes it adds no admittance to vss at a.
-xjn    jp  nbias vss vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xjn    jp  nbias vss vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xjp    jp  jp   vdd vdd  sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * 3.25 x the diode current
 xinj   ji  jp   vdd vdd  sky130_fd_pr__pfet_01v8 w=26   l=1    nf=2 ad=3.77  as=3.77  pd=26.58 ps=26.58
