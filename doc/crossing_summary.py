@@ -16,6 +16,8 @@ import csv
 import sys
 from pathlib import Path
 
+import signoff_table
+
 COLUMNS = [
     ("f0_top",           "f0 code 0 (MHz)"),
     ("f0_ratio",         "f0 ratio"),
@@ -40,20 +42,11 @@ class RecordError(ValueError):
 # ------------------------------------------------------------------------------
 def table_worst(text: str) -> list[str]:
     """Worst column of a signoff results table, in row order."""
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("| Row |"):
-        raise RecordError("not a signoff results table")
-    header = [cell.strip() for cell in lines[0][1:-1].split("|")]
-    if "Worst" not in header:
-        raise RecordError("results table has no Worst column")
-    column = header.index("Worst")
-    worst = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
-        if len(cells) != len(header):
-            raise RecordError(f"table line with {len(cells)} cells: {line}")
-        worst.append(cells[column])
-    return worst
+    try:
+        header, rows = signoff_table.read_table(text)
+        return [cells[0] for cells in signoff_table.columns(header, rows, ["Worst"])]
+    except signoff_table.TableError as problem:
+        raise RecordError(str(problem)) from None
 
 
 def row_names(text: str) -> list[str]:
@@ -115,14 +108,9 @@ def write_rst(rows: list[list[str]], run_name: str, output: Path) -> None:
         f"one-section figure is the section driven by a current source with 50 fF to "
         f"vss or to vdd, the worse of the two.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
     ]
     header = ["Crossing"] + [title for _, title in COLUMNS] + [MARGIN[1]]
-    for row in [header] + rows:
-        for position, cell in enumerate(row):
-            text.append(("   * - " if position == 0 else "     - ") + cell)
+    text.append(signoff_table.list_table([header] + rows))
     output.write_text("\n".join(text) + "\n")
 
 

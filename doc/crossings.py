@@ -18,6 +18,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import signoff_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CI_CONFIGS = ["signoff/biquad.limits.toml", "signoff/biquad.toml"]
@@ -46,38 +48,10 @@ def describe(corner: dict) -> str:
 # ------------------------------------------------------------------------------
 
 
-def read_table(text: str) -> list[list[str]]:
-    """Rows of a signoff results table, header first, separator dropped."""
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("| Row |"):
-        raise ValueError("not a signoff results table")
-    rows = []
-    for line in lines:
-        if not (line.startswith("|") and line.endswith("|")):
-            raise ValueError(f"unreadable table line: {line}")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
-        if set("".join(cells)) <= set("-: "):
-            continue
-        if rows and len(cells) != len(rows[0]):
-            raise ValueError(f"table line with {len(cells)} cells: {line}")
-        rows.append(cells)
-    if len(rows) < 2:
-        raise ValueError("results table has no rows")
-    return rows
-
-
-def list_table(rows: list[list[str]], keep: list[str]) -> str:
-    header = rows[0]
-    missing = [name for name in keep if name not in header]
-    if missing:
-        raise ValueError(f"results table lacks columns {missing}")
-    columns = [header.index(name) for name in keep]
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in rows:
-        for position, column in enumerate(columns):
-            lead = "   * - " if position == 0 else "     - "
-            out.append(f"{lead}{row[column]}")
-    return "\n".join(out) + "\n"
+def list_table(text: str, keep: list[str]) -> str:
+    """The kept columns of a results table as a reStructuredText list table."""
+    header, rows = signoff_table.read_table(text)
+    return signoff_table.list_table([keep] + signoff_table.columns(header, rows, keep)) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -92,8 +66,9 @@ def run_outcome(returncode: int, table: str | None, tail: str) -> tuple[str, str
     if table is None:
         return "", f"the run failed (exit {returncode}), no table: {tail}"
     try:
-        statuses = [row[-1] for row in read_table(table)[1:]]
-    except ValueError as problem:
+        header, rows = signoff_table.read_table(table)
+        statuses = [cells[0] for cells in signoff_table.columns(header, rows, ["Status"])]
+    except signoff_table.TableError as problem:
         return "", f"the run failed (exit {returncode}): {problem}"
     missed = any(status.startswith("missed") for status in statuses)
     if returncode == 0 and not missed:
@@ -120,8 +95,8 @@ def section(title: str, text: str, error: str, keep: list[str]) -> tuple[str, bo
     if error:
         return out + f"No table: {error}\n", False
     try:
-        return out + list_table(read_table(text), keep), True
-    except ValueError as problem:
+        return out + list_table(text, keep), True
+    except signoff_table.TableError as problem:
         return out + f"No table: {problem}\n", False
 
 

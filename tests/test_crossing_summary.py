@@ -2,18 +2,17 @@
 # test_crossing_summary.py  crossing table of the datasheet
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crossings"
+sys.path.insert(0, str(ROOT / "doc"))
 
-spec = importlib.util.spec_from_file_location("crossing_summary", ROOT / "doc" / "crossing_summary.py")
-crossing_summary = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(crossing_summary)
+import crossing_summary  # noqa: E402
 
 
 def copy_cases(tmp_path):

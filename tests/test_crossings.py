@@ -18,15 +18,8 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
-def test_rows_keep_their_cells_and_order():
-    rows = crossings.read_table(TABLE)
-    assert rows[0][0] == "Row"
-    assert rows[1][:3] == ["top-band f0", "at least 90", "159.07"]
-    assert rows[2][2] == "69.83" and rows[2][-1] == "missed on the schematic"
-
-
 def test_list_table_picks_the_named_columns():
-    text = crossings.list_table(crossings.read_table(TABLE), ["Row", "Worst", "Status"])
+    text = crossings.list_table(TABLE, ["Row", "Worst", "Status"])
     lines = text.splitlines()
     assert "   * - output DC" in lines
     index = lines.index("   * - output DC")
@@ -37,17 +30,23 @@ def test_list_table_picks_the_named_columns():
 
 def test_not_a_table_fails():
     with pytest.raises(ValueError):
-        crossings.read_table("f0_top_mhz = 159.07\n")
+        crossings.list_table("f0_top_mhz = 159.07\n", ["Row"])
 
 
 def test_ragged_line_fails():
     with pytest.raises(ValueError):
-        crossings.read_table(TABLE + "| extra | 1 |\n")
+        crossings.list_table(TABLE + "| extra | 1 |\n", ["Row"])
 
 
 def test_missing_column_fails():
     with pytest.raises(ValueError):
-        crossings.list_table(crossings.read_table(TABLE), ["Row", "Margin"])
+        crossings.list_table(TABLE, ["Row", "Margin"])
+
+
+def test_garbled_table_is_written_and_flagged():
+    part, good = crossings.section("1.1 fs_hot", "| Row |\n| power |\n", "", ["Row"])
+    assert not good
+    assert "No table: results table has no separator" in part
 
 
 def test_failed_run_is_written_and_flagged():

@@ -28,9 +28,10 @@ def test_missing_markers_fail():
         readme_table.replace_section("no markers here\n", TABLE)
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("text", ["power = 1.85\n", TABLE + "| band_step | 5 |\n"])
+def test_garbled_table_fails(tmp_path, text):
     table = tmp_path / "table.md"
-    table.write_text("power = 1.85\n")
+    table.write_text(text)
     readme = tmp_path / "README.md"
     readme.write_text(f"{readme_table.BEGIN}\n{readme_table.END}\n")
     script = ROOT / "doc" / "readme_table.py"
