@@ -45,6 +45,15 @@ foreach code 0 4 5
   end
   let margin = @m.xfix.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xfix.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[vdsat]
   echo "margin_mp_v = $&margin"
+
+  * Sink gate filter resistors, in triode at no DC current
+  if $code = 0
+    foreach device xcore.xra xcore.xrb xout.xrc
+      let resistance = 1e-3/@m.xfix.xdut.{$device}.msky130_fd_pr__nfet_01v8[gds]
+      echo "filter_kohm = $&resistance"
+      echo "  $device"
+    end
+  end
 end
 .endc
 .end

@@ -6,6 +6,7 @@ psrr: supply tone against input tone at f0, code 0
 .include $ROOT/benches/fixture.spice
 
 .param code=0
+.param out_extra=0
 
 * Supplies
 * The shared tone sits on the one vdd that every section shares. The IP's own
@@ -24,6 +25,10 @@ vout_alone out_alone load_alone 0
 iin_alone  0      in_alone dc 0 ac 0
 cs_vss     in_alone 0      1e-18
 cs_vdd     in_alone vdd    1e-18
+
+* Load on the section's output beyond the estimated wire, 0 unless a run sets
+* out_extra, for the balance's tolerance
+cout_extra out_alone 0     {out_extra + 1e-18}
 
 .control
 set num_threads=1

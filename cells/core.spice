@@ -90,18 +90,20 @@ xsbc   b   ncasc bs  vss  sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.52  as
 * ------------------------------------------------------------------------------
 * Sink gate filters
 * ------------------------------------------------------------------------------
-* Each sink gate sits on its own copy of nbias, low-passed near 1 MHz. The a
+* Each sink gate sits on its own copy of nbias behind an RC low-pass. The a
 * sink's drain follows vdd, and its gate-drain capacitance would put the supply
-* tone on the shared nbias line, which every sink turns into current. The
-* resistor is a narrow nfet in triode (about 10 kOhm at tt), whose gate on vdd
-* couples only its 1 fF of gate area into the 6 pF line.
-xra    nbias   vdd nbias_a vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+* tone on the shared nbias line, which every sink turns into current. The 6 pF
+* holds the gate at f0, so the resistor only has to stay well above the
+* capacitor's 0.2 kOhm there. It is an nfet in triode with its gate on vdd,
+* 1.6 to 17.5 kOhm over the corners (margins bench, schematic), kept short so
+* that start-up stays under 1 us and its 8 fF of gate couples little of vdd.
+xra    nbias   vdd nbias_a vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 xcfa1  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfa2  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfa3  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfa4  vss     nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
-xrb    nbias   vdd nbias_b vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xrb    nbias   vdd nbias_b vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 xcfb1  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfb2  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfb3  vss     nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=20   l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58

@@ -22,7 +22,7 @@ xcc    out   pcasc oc    vdd  sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29    as=2
 xcs    out   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=120 l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 
 * Gate filter, as for the core's sinks, because this drain follows vdd too
-xrc    nbias vdd   nbias_c vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xrc    nbias vdd   nbias_c vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 xcfc1  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfc2  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcfc3  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
@@ -31,10 +31,10 @@ xcfc4  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as
 * ------------------------------------------------------------------------------
 * Balance trim
 * ------------------------------------------------------------------------------
-* About 11 fF from out to vss sets the section's own supply error in
+* About 4 fF from out to vss sets the section's own supply error in
 * quadrature near half the current that 50 fF at in draws, so a source with
 * 50 fF to vss or to vdd stays 30 dB down. Out follows vdd through the next
 * section's input, so this capacitor draws supply current into the output.
-xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 .ends outmirror

@@ -1,13 +1,9 @@
 # ------------------------------------------------------------------------------
 # signoff_table.py  signoff's results table, read and written as a list table
 # ------------------------------------------------------------------------------
-"""Read the results table that signoff writes (spec/table.md) and write tables
-in the reStructuredText list-table form of the documents.
-
-The results table is one Markdown pipe table: a header whose first cell is
-Row, a separator line with one cell a column, and at least one row with as
-many cells as the header. Anything else raises TableError.
-"""
+# The results table is one Markdown pipe table: a header whose first cell is
+# Row, a separator line with one cell a column, and at least one row with as
+# many cells as the header. Anything else raises TableError.
 
 import re
 
