@@ -11,7 +11,7 @@ bias: margin of nbias, ncasc and pcasc into their design windows
 * VDSAT. VDSAT and the source of a cascode follow their gate line about one for
 * one, so an edge lies a device's saturation margin away from the line.
 *
-*   nbias  high  the a sink (W=100 L=2 nf=10) at VDS = v(a), the lowest drain
+*   nbias  high  the a sink (W=100 L=1 nf=10) at VDS = v(a), the lowest drain
 *                of any sink; the cancel sink sits at the same VDS. There is
 *                no low edge, because a lower nbias only lowers VDSAT.
 *   ncasc  low   the b sink under the cascode, whose drain bs follows ncasc
@@ -31,15 +31,20 @@ xbias   nbias  ncasc  pcasc  vdd    0      bias
 * ------------------------------------------------------------------------------
 * Bench copies of the biased devices
 * ------------------------------------------------------------------------------
+* The sink gates sit on nbias, and the gate filters of the core are left out.
+* A filtered line holds only gates, so its resistor carries no DC current and
+* at the operating point each sink gate is at nbias, with the same load on the
+* line as here.
+
 * MP and the cascoded b sink, the loop moves a until b sits vsd_mp below vdd
 xmp     b      a      vdd    vdd    sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 xsbc    b      ncasc  bs     0      sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2  ad=1.52 as=1.52 pd=11.08  ps=11.08
-xsb     bs     nbias  0      0      sky130_fd_pr__nfet_01v8 w=120  l=2    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xsb     bs     nbias  0      0      sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 vbref   bref   0      {vdd - vsd_mp}
 eloop   a      0      b      bref   1e4
 
 * a sink at node a
-xsa     a      nbias  0      0      sky130_fd_pr__nfet_01v8 w=100  l=2    nf=10 ad=14.5 as=14.5 pd=102.9  ps=102.9
+xsa     a      nbias  0      0      sky130_fd_pr__nfet_01v8 w=100  l=1    nf=10 ad=14.5 as=14.5 pd=102.9  ps=102.9
 
 * output copy and its cascode into out, held at node a
 xcp     oc     a      vdd    vdd    sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48

@@ -4,7 +4,9 @@ outmirror: copy current against a bench MP at the same gate voltage
 * ------------------------------------------------------------------------------
 * Node a is set by a loop that gives the bench MP the b sink's current at its
 * own VSD of 0.55 V, as in the core. The block's out is held at node a, where
-* the next section's input sits. The copy's current is the block's vdd current.
+* the next section's input sits. The block's vdd current is taken as the
+* copy's current. The cancel sink's filter resistor has its gate on that supply
+* too, but a gate draws no DC current.
 
 .param vsd_mp=0.55
 
@@ -14,19 +16,21 @@ outmirror: copy current against a bench MP at the same gate voltage
 vdd     vdd    0      {vdd}
 vblock  vdd    vdd_block 0
 iref    vdd    nbias  20u
-xdiode  nbias  nbias  0      0      sky130_fd_pr__nfet_01v8 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode  nbias  nbias  0      0      sky130_fd_pr__nfet_01v8 w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * copy cascode line of the bias block
-xps     pcasc  nbias  0      0      sky130_fd_pr__nfet_01v8 w=8   l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps     pcasc  nbias  0      0      sky130_fd_pr__nfet_01v8 w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd     pcasc  pcasc  vdd    vdd    sky130_fd_pr__pfet_01v8 w=6   l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Bench MP and its b sink
 * ------------------------------------------------------------------------------
-* The loop moves a until b sits vsd_mp below vdd.
+* The b sink's gate sits on nbias. Its filter in the core holds only gates, so
+* at the operating point that gate is at nbias too. The loop moves a until b
+* sits vsd_mp below vdd.
 vmp     vdd    vdd_mp 0
 xmp     b      a      vdd_mp vdd    sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
-xsb     b      nbias  0      0      sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xsb     b      nbias  0      0      sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 vbref   bref   0      {vdd - vsd_mp}
 eloop   a      0      b      bref   1e4
 

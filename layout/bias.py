@@ -11,16 +11,16 @@ from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, hbar, interleav
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # The nbias mirrors keep the schematic's finger widths. Every nbias copy in the
-# core and the output mirror is a W=10 L=2 finger, and a diode split into
-# narrower units takes another model bin, which raised every sink current by
-# 17 % at tt. xnb and xps share one diffusion in fingers of UNIT_W.
+# core and the output mirror is a W=10 L=1 finger, and a diode split into
+# narrower units would take another model bin than those fingers. xnb and xps
+# share one diffusion in fingers of UNIT_W.
 
 UNIT_W        = 8            # finger of xnb and xps
 REF_UNITS     = 1            # xnb, the reference diode
 COPY_UNITS    = 1            # xps, pcasc line
 LINE_W        = 4            # xnp, nline source
 REP_W         = 6            # xrs, replica sink
-MIRROR_L      = 2
+MIRROR_L      = 1
 
 PAIR_W        = 32           # xpn and xns, each
 PAIR_L        = 1
@@ -33,15 +33,18 @@ RP_L          = 1
 ND_W          = 0.6          # xnd
 ND_L          = 0.15
 
-NBIAS_CAP_W   = 240          # xcnb1 to xcnb8
-NBIAS_CAP_L   = 12
-NBIAS_CAP_FINGER = 15        # finger width
-NBIAS_CAP_ROW = 4            # fingers in one row
-NCASC_CAP_W   = 20           # xcnc
+NCASC_CAP_W   = 20           # xcnc, in the NMOS row
 NCASC_CAP_L   = 10
 NCASC_CAP_FINGERS = 2
 PCASC_CAP_W   = 20           # xcpc
 PCASC_CAP_L   = 20
+
+NCASC_BANK_W  = 60           # xcnc1 and xcnc2
+NCASC_BANK_L  = 12
+NBIAS_CAP_W   = 60           # xcnb1 and xcnb2
+NBIAS_CAP_L   = 12
+BYPASS_FINGER = 20           # finger width in the bypass rows
+BYPASS_ROW    = 3            # fingers in one bypass row
 
 # ------------------------------------------------------------------------------
 # Placement (um)
@@ -99,7 +102,9 @@ def row(items, top, x):
 
 def draw():
     assert PAIR_FINGERS % 2 == 0 and NCASC_CAP_W % NCASC_CAP_FINGERS == 0
-    assert NBIAS_CAP_W % (NBIAS_CAP_FINGER * NBIAS_CAP_ROW) == 0
+    bypass = [("ncasc", NCASC_BANK_W, NCASC_BANK_L), ("nbias", NBIAS_CAP_W, NBIAS_CAP_L)]
+    for _, w, _ in bypass:
+        assert w % (BYPASS_FINGER * BYPASS_ROW) == 0, "bypass rows are full"
     risers = {net: -1.0 - i * RISER_PITCH for i, net in enumerate(["rep", "pcasc", "nline", "ncasc", "nbias"])}
 
     # ------------------------------------------------------------------
@@ -206,29 +211,29 @@ def draw():
     label("m2", "pcasc", track_xs["pcasc"][0], high_tracks["pcasc"])
 
     # ------------------------------------------------------------------
-    # nbias bypass, rows of gate capacitors between p-tap strips
+    # ncasc and nbias bypass, rows of gate capacitors between p-tap strips
     # ------------------------------------------------------------------
     # Each row has a tap strip below and above it, so that no diffusion is
     # more than half a finger from a tap.
-    fingers = NBIAS_CAP_W // NBIAS_CAP_FINGER
     y = ring_y2 + WELL_MARGIN + 1.0
     x = ring_x1 + TAP + RING_GAP
     strips = []
-    cap_buses = []
-    for _ in range(fingers // NBIAS_CAP_ROW):
-        strips.append(y)
-        y += TAP + 0.4
-        device = mos("n", x, y, NBIAS_CAP_FINGER, NBIAS_CAP_L, ["vss"] * (NBIAS_CAP_ROW + 1),
-                     ["nbias"] * NBIAS_CAP_ROW, bus="top")
-        for i in range(len(device.columns)):
-            device.strip(i, strips[-1] + TAP / 2)
-        bus = device.segment("nbias")
-        via1(bus["x1"] + 0.2, bus["yc"], lower="h")
-        hbar("m2", risers["nbias"], bus["x1"] + 0.33, bus["yc"], 0.3)
-        via2(risers["nbias"], bus["yc"])
-        cap_buses.append(bus["yc"])
-        y = bus["yc"] + 0.18 + 0.5
-    vbar("m3", risers["nbias"], nbias_y, cap_buses[-1], 0.4)
+    cap_buses = {"ncasc": [high_tracks["ncasc"]], "nbias": [nbias_y]}
+    for net, w, l in bypass:
+        for _ in range(w // (BYPASS_FINGER * BYPASS_ROW)):
+            strips.append(y)
+            y += TAP + 0.4
+            device = mos("n", x, y, BYPASS_FINGER, l, ["vss"] * (BYPASS_ROW + 1), [net] * BYPASS_ROW, bus="top")
+            for i in range(len(device.columns)):
+                device.strip(i, strips[-1] + TAP / 2)
+            bus = device.segment(net)
+            via1(bus["x1"] + 0.2, bus["yc"], lower="h")
+            hbar("m2", risers[net], bus["x1"] + 0.33, bus["yc"], 0.3)
+            via2(risers[net], bus["yc"])
+            cap_buses[net].append(bus["yc"])
+            y = bus["yc"] + 0.18 + 0.5
+    for net, ys in cap_buses.items():
+        vbar("m3", risers[net], min(ys), max(ys), 0.4)
 
     # ------------------------------------------------------------------
     # Substrate ring on vss

@@ -4,14 +4,16 @@
 # ------------------------------------------------------------------------------
 import klayout.db as db
 
-from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, label, mos, paired_row, shapes, tap_ring, track,
-                     tracks, vbar, via1)
+from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, cuts, hbar, label, mos, paired_row, shapes, tap,
+                     tap_ring, track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # The copy and the cancel sink are drawn as MP and the b sink of the core are,
 # so that each takes the same model bin and the same share of diffusion.
+
+TRIM_SIDE     = 2.3          # xtrim, capm side, retuned after extraction
 
 COPY_W        = 120          # xcp, as MP
 COPY_L        = 1
@@ -23,32 +25,78 @@ CASC_L        = 0.15
 CASC_FINGERS  = 10           # even
 
 SINK_W        = 120          # xcs, as the b sink
-SINK_L        = 2
+SINK_L        = 1
 SINK_FINGERS  = 12           # even
+
+FILTER_R_W    = 0.42         # xrc
+FILTER_R_L    = 0.5
+FILTER_CAP_W  = 80           # xcfc1 to xcfc4
+FILTER_CAP_L  = 10
+FILTER_FINGER = 20           # finger width of the filter capacitors
+FILTER_ROW    = 2            # fingers in one filter row
 
 # ------------------------------------------------------------------------------
 # Placement (um)
 # ------------------------------------------------------------------------------
 
+GAP           = 1.0          # sink to xrc diffusion
 ROW_GAP       = 1.0          # copy to cascode diffusion
 RING_GAP      = 0.8          # PMOS row to its n-well ring
 WELL_MARGIN   = 0.3          # n-well past the n-tap ring
 MARGIN        = 0.6          # everything to the substrate ring
+TRIM_MARGIN   = 0.3          # bottom plate past capm
+TRIM_CLEAR    = 1.4          # capm to the out pad on met3, 1.34 in Magic's rules
+
+
+def mim(x, y, side):
+    """cap_mim_m3_1 of side x side, met3 bottom plate and met4 top plate."""
+    box("capm", x, y, x + side, y + side)
+    box("m3", x - TRIM_MARGIN, y - TRIM_MARGIN, x + side + TRIM_MARGIN, y + side + TRIM_MARGIN)
+    cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, size=0.2, pitch=0.4)
+    box("m4", x, y, x + side, y + side)
 
 
 def draw():
     assert COPY_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0 and SINK_FINGERS % 2 == 0
     assert abs(COPY_W / COPY_FINGERS - CASC_W / CASC_FINGERS) < 1e-9, "copy and cascode share one row height"
+    assert FILTER_CAP_W % (FILTER_FINGER * FILTER_ROW) == 0, "filter rows are full"
 
     # ------------------------------------------------------------------
-    # Cancel sink at the bottom, gate bus below it
+    # Cancel sink, gate bus below it
     # ------------------------------------------------------------------
     sink_columns = ["vss"] + ["out", "vss"] * (SINK_FINGERS // 2)
-    sink = mos("n", 0, 0, SINK_W / SINK_FINGERS, SINK_L, sink_columns, ["nbias"] * SINK_FINGERS, bus="bottom")
+    sink = mos("n", 0, 0, SINK_W / SINK_FINGERS, SINK_L, sink_columns, ["nbias_c"] * SINK_FINGERS, bus="bottom")
     sink_tracks = tracks(["vss", "out"], sink.top + 0.55)
     sink.to_tracks(sink_tracks, offset=0.18)
-    nbias_bus = sink.segment("nbias")
-    label("m1", "nbias", nbias_bus["x1"] + 0.2, nbias_bus["yc"])
+    filter_bus = sink.segment("nbias_c")
+
+    # ------------------------------------------------------------------
+    # Gate filter: xrc beside the sink bus, capacitor rows below it
+    # ------------------------------------------------------------------
+    # xrc's source column sits on the level of the sink's gate bus, so that
+    # nbias_c stays under the sink and away from out.
+    resistor = mos("n", sink.right + GAP, filter_bus["yc"] - FILTER_R_W / 2, FILTER_R_W, FILTER_R_L,
+                   ["nbias_c", "nbias"], ["vdd"], bus="top")
+    hbar("m1", filter_bus["x2"] - 0.2, resistor.centres[0], filter_bus["yc"], 0.36)
+    label("m1", "nbias", resistor.centres[1], resistor.y + FILTER_R_W / 2)
+
+    # Each row has a tap strip above it and one below, or the ring below.
+    strips = []
+    filter_buses = [filter_bus["yc"]]
+    strip_top = filter_bus["yc"] - 0.18 - 0.5
+    rows = []
+    for _ in range(FILTER_CAP_W // (FILTER_FINGER * FILTER_ROW)):
+        strips.append(strip_top - TAP)
+        top = strips[-1] - 0.5 - 0.18 - BUS_H / 2 - BUS_GAP
+        row = mos("n", 0, top - FILTER_FINGER, FILTER_FINGER, FILTER_CAP_L, ["vss"] * (FILTER_ROW + 1),
+                  ["nbias_c"] * FILTER_ROW, bus="top")
+        rows.append(row)
+        filter_buses.append(row.segment("nbias_c")["yc"])
+        strip_top = row.y - 0.4
+    filter_x = filter_bus["x1"] + 0.2
+    for y in filter_buses:
+        via1(filter_x, y, lower="h", upper="v")
+    vbar("m2", filter_x, min(filter_buses), max(filter_buses), 0.3)
 
     # ------------------------------------------------------------------
     # Copy and cascode in one n-well, inside an n-tap ring on vdd
@@ -59,18 +107,22 @@ def draw():
     ring_y1 = sink_tracks["out"] + 0.5
     copy_tracks = tracks(["out", "oc"], ring_y1 + TAP + 0.55)
     row_y = copy_tracks["oc"] + 0.55
-    copy_width = len(copy_gates) * COPY_L + len(copy_columns) * SD
-    casc_width = CASC_FINGERS * CASC_L + len(casc_columns) * SD
-    copy_x = (sink.right - copy_width - ROW_GAP - casc_width) / 2
-    copy = mos("p", copy_x, row_y, COPY_W / COPY_FINGERS, COPY_L, copy_columns, copy_gates, bus="top")
+    copy = mos("p", sink.x, row_y, COPY_W / COPY_FINGERS, COPY_L, copy_columns, copy_gates, bus="top")
     casc = mos("p", copy.right + ROW_GAP, row_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns,
                ["pcasc"] * CASC_FINGERS, bus="top")
 
-    ring_x1, ring_x2 = copy.x - RING_GAP - TAP, casc.right + RING_GAP + TAP
+    # ring over the xrc gate too
+    gate = resistor.segment("vdd")
+    gate_x = (gate["x1"] + gate["x2"]) / 2
+    ring_x1 = copy.x - RING_GAP - TAP
+    ring_x2 = max(casc.right + RING_GAP, gate_x + 0.5) + TAP
     ring_y2 = copy.top + BUS_GAP + BUS_H + RING_GAP + TAP
     tap_ring("n", ring_x1, ring_y1, ring_x2, ring_y2)
     box("nwell", ring_x1 - WELL_MARGIN, ring_y1 - WELL_MARGIN, ring_x2 + WELL_MARGIN, ring_y2 + WELL_MARGIN)
     label("m1", "vdd", ring_x1 + TAP / 2, (ring_y1 + ring_y2) / 2)
+
+    # xrc gate up to the ring
+    vbar("m1", gate_x, gate["yc"], ring_y1 + TAP / 2, 0.3)
 
     # copy sources on the ring, drains and cascode columns on their tracks
     xs = {"oc": [], "out": []}
@@ -88,22 +140,43 @@ def draw():
     # out down across the ring to the sink drains
     sink_out = [sink.centres[i] for i, net in enumerate(sink.columns) if net == "out"]
     out_x = min(out_xs)
-    assert min(sink_out) < out_x < max(sink_out), "the out riser misses the sink track"
     track(copy_tracks["out"], out_xs)
-    track(sink_tracks["out"], sink_out)
+    track(sink_tracks["out"], sink_out + [out_x])
     vbar("m2", out_x, sink_tracks["out"], copy_tracks["out"], 0.3)
     label("m2", "out", out_x, (sink_tracks["out"] + ring_y1) / 2)
+
+    # ------------------------------------------------------------------
+    # Balance trim under the out corner, bottom plate up to the vss track
+    # ------------------------------------------------------------------
+    # The top plate's met4 drops from a stack at the corner of the out wires,
+    # which keeps out short. The bottom plate reaches the vss track beside
+    # that stack, 0.3 from its met3.
+    trim_top = sink_tracks["out"] - 0.25 - TRIM_CLEAR
+    trim_x = out_x - TRIM_SIDE / 2
+    mim(trim_x, trim_top - TRIM_SIDE, TRIM_SIDE)
+    via2(out_x, sink_tracks["out"])
+    via3(out_x, sink_tracks["out"])
+    vbar("m4", out_x, trim_top - 0.3, sink_tracks["out"] + 0.25, 0.5)
+    plate_x = out_x + 0.8
+    vbar("m3", plate_x, trim_top - 0.3, sink_tracks["vss"] + 0.25, 0.5)
+    via2(plate_x, sink_tracks["vss"])
 
     # ------------------------------------------------------------------
     # Substrate ring on vss
     # ------------------------------------------------------------------
     outer = db.Box()
-    for name in KINDS + ["nwell", "poly", "li", "m1", "m2"]:
+    for name in KINDS + ["nwell", "poly", "li", "m1", "m2", "m3", "m4"]:
         outer += shapes[name].bbox()
     ox1, oy1 = outer.left / 1000 - MARGIN - TAP, outer.bottom / 1000 - MARGIN - TAP
     ox2, oy2 = outer.right / 1000 + MARGIN + TAP, outer.top / 1000 + MARGIN + TAP
     tap_ring("p", ox1, oy1, ox2, oy2)
     label("m1", "vss", ox1 + TAP / 2, (oy1 + oy2) / 2)
+    for y in strips:
+        tap("p", ox1 + TAP, y, ox2 - TAP, y + TAP)
+        box("m1", ox1 + 0.06, y + 0.06, ox2 - 0.06, y + TAP - 0.06)
+    for row, y in zip(rows, strips[1:] + [oy1]):
+        for i in range(len(row.columns)):
+            row.strip(i, y + TAP / 2)
 
     vss_xs = [sink.centres[i] for i, net in enumerate(sink.columns) if net == "vss"]
     via1(ox2 - TAP / 2, sink_tracks["vss"], lower="v")
