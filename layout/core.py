@@ -6,9 +6,9 @@ import math
 
 import klayout.db as db
 
-from devices import (BUS_GAP, BUS_H, ENDCAP, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build, centroid_order,
-                     cuts, fit, hbar, interleave, label, mos, nm, paired_row, shapes, tap, tap_ring, track, tracks, vbar,
-                     via1, via2, via3)
+from devices import (BUS_GAP, BUS_H, ENDCAP, GRID, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build,
+                     centroid_order, cuts, fit, hbar, interleave, label, mos, nm, paired_row, shapes, tap, tap_ring,
+                     track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -36,7 +36,7 @@ TIE_W         = 20
 DRIVER_L      = 0.15
 
 JN_W          = 8            # band 1 current step
-JN_L          = 2
+JN_L          = 1
 JP_W          = 8
 JP_L          = 1
 INJ_W         = 26
@@ -59,12 +59,18 @@ SINK_A_W      = 100          # a sink
 SINK_A_FINGERS = 10          # even
 SINK_B_W      = 120          # b sink
 SINK_B_FINGERS = 12          # even
-SINK_L        = 2
+SINK_L        = 1
 CASC_W        = 10.5
 CASC_L        = 0.15
 CASC_FINGERS  = 2            # even
 
 CF_SIDE       = 30
+
+FILTER_R_W    = 0.42         # sink gate filter resistors xra and xrb
+FILTER_R_L    = 0.5
+FILTER_CAP_W  = 20           # filter gate capacitor, one finger
+FILTER_CAP_L  = 10
+FILTER_CAPS   = 4            # capacitors of each filter
 
 # ------------------------------------------------------------------------------
 # Core drawing rules (um)
@@ -166,7 +172,7 @@ def draw():
     sink_columns, sink_gates = ["vss"], []
     for unit in interleave(SINK_A_FINGERS // 2, SINK_B_FINGERS // 2):
         sink_columns += ["a" if unit == "a" else "bs", "vss"]
-        sink_gates += ["nbias", "nbias"]
+        sink_gates += [f"nbias_{unit}"] * 2
     casc_columns = ["bs"] + ["b", "bs"] * (CASC_FINGERS // 2)
     sink_width = len(sink_gates) * SINK_L + len(sink_columns) * SD
     casc_width = CASC_FINGERS * CASC_L + len(casc_columns) * SD
@@ -379,8 +385,8 @@ def draw():
     # ------------------------------------------------------------------
     # MP, the b cascode and the sinks above the pocket
     # ------------------------------------------------------------------
-    # MP sits in the n-well over C_a, the cascode and the sinks in the
-    # substrate over the MF block, and the sinks end at the a riser.
+    # MP sits in its n-well on the pocket ring, the cascode and the sinks in
+    # the substrate, and the sinks end at the a riser.
     sink_tracks = tracks(["a", "bs", "vss"], ph + 0.1)
     sink_y = sink_tracks["vss"] + 0.55
     sink_x = a_riser + 0.6 - sink_width
@@ -392,15 +398,51 @@ def draw():
     casc = mos("n", casc_x, sink_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns, ["ncasc"] * CASC_FINGERS, bus="top")
     sink = mos("n", sink_x, sink_y, SINK_A_W / SINK_A_FINGERS, SINK_L, sink_columns, sink_gates, bus="top")
     label("m1", "ncasc", casc.segment("ncasc")["x1"] + 0.2, casc.segment("ncasc")["yc"])
-    label("m1", "nbias", sink.segment("nbias")["x1"] + 0.2, sink.segment("nbias")["yc"])
+
+    # ------------------------------------------------------------------
+    # Sink gate filters above the top row
+    # ------------------------------------------------------------------
+    # Both resistors share the nbias column in the gap over the cascode,
+    # their gates tied to MP's vdd dummy beside them. nbias_a and nbias_b
+    # stay above the sink gate bus, clear of the a and bs tracks under the
+    # sinks, and reach the capacitor row across a p-tap strip.
+    mp_dummy = mp.segments[-1]
+    resistors = mos("n", mp.right + 1.34, mp_dummy["yc"] + BUS_H / 2 + BUS_GAP, FILTER_R_W, FILTER_R_L,
+                    ["nbias_a", "nbias", "nbias_b"], ["vdd", "vdd"], bus="bottom")
+    assert resistors.right + 0.3 < sink_x, "the filter resistors do not fit beside the cascode"
+    hbar("m1", mp.centres[-1], resistors.segment("vdd")["x1"] + 0.1, mp_dummy["yc"], 0.36)
+    label("m1", "nbias", resistors.centres[1], resistors.y + FILTER_R_W / 2)
+
+    filter_tracks = tracks(["nbias", "nbias_a", "nbias_b"], sink.segments[0]["yc"] + 0.6)
+    filter_xs = {}
+    resistors.to_tracks(filter_tracks, filter_xs)
+    for segment in sink.segments:
+        x = round((segment["x1"] + segment["x2"]) / 2 / GRID) * GRID
+        y = filter_tracks[segment["net"]]
+        vbar("m1", x, segment["yc"], y, STRIP)
+        via1(x, y)
+        filter_xs[segment["net"]].append(x)
+
+    # capacitors in one row, gate bus down, right edge on the n-well ring
+    cap_gates = ["nbias_a"] * FILTER_CAPS + ["nbias_b"] * FILTER_CAPS
+    cap_width = len(cap_gates) * FILTER_CAP_L + (len(cap_gates) + 1) * SD
+    cap_strip = filter_tracks["nbias_b"] + 0.4
+    cap_y = cap_strip + TAP + 0.35 + BUS_H + BUS_GAP
+    caps = mos("n", pw + NW_OUT - cap_width, cap_y, FILTER_CAP_W, FILTER_CAP_L, ["vss"] * (len(cap_gates) + 1),
+               cap_gates, bus="bottom")
+    risers = {net: caps.segment(net)["x2"] - 0.2 for net in ("nbias_a", "nbias_b")}
+    assert risers["nbias_a"] + 0.6 < min(filter_xs["nbias_b"]), "the nbias_a riser crosses the nbias_b track"
+    assert max(filter_xs["nbias_a"]) + 0.6 < risers["nbias_b"], "the nbias_b riser crosses the nbias_a track"
+    for net, x in risers.items():
+        yc = caps.segment(net)["yc"]
+        via1(x, yc, lower="h", upper="v")
+        vbar("m2", x, filter_tracks[net] - TRACK / 2, yc, 0.26)
+        track(filter_tracks[net], filter_xs[net] + [x])
 
     # nbias down the left edge to the band 1 step mirror
-    nbias_bus = sink.segment("nbias")
     nbias_x = -1.0
-    nbias_y = nbias_bus["yc"] + 0.8
-    via1(nbias_bus["x1"] + 0.2, nbias_bus["yc"], lower="h", upper="v")
-    vbar("m2", nbias_bus["x1"] + 0.2, nbias_bus["yc"], nbias_y + 0.13, 0.26)
-    hbar("m2", nbias_x - 0.13, nbias_bus["x1"] + 0.33, nbias_y, 0.26)
+    nbias_y = filter_tracks["nbias"]
+    hbar("m2", nbias_x - 0.13, resistors.centres[1] + 0.3, nbias_y, TRACK)
     mirror_y = mirror.segment("nbias")["yc"]
     vbar("m2", nbias_x, mirror_y - 0.13, nbias_y + 0.13, 0.26)
     via1(jn_pad, mirror_y, lower="h")
@@ -467,6 +509,12 @@ def draw():
     tap_ring("p", ox1, oy1, ox2, oy2)
     label("m1", "vss", ox1 + TAP / 2, (oy1 + oy2) / 2)
     mirror.strip(1, oy1 + TAP / 2)
+
+    # filter capacitors between their own tap strip and the ring
+    tap("p", ox1 + TAP, cap_strip, ox2 - TAP, cap_strip + TAP)
+    box("m1", ox1 + 0.06, cap_strip + 0.06, ox2 - 0.06, cap_strip + TAP - 0.06)
+    for i in range(len(caps.columns)):
+        caps.strip(i, oy2 - TAP / 2)
 
     for net, y in sink_tracks.items():
         xs = [sink.centres[i] for i, n in enumerate(sink.columns) if n == net]
