@@ -66,7 +66,7 @@ CASC_FINGERS  = 2            # even
 
 CF_SIDE       = 30
 
-FILTER_R_W    = 0.42         # sink gate filter resistors xra and xrb
+FILTER_R_W    = 2            # sink gate filter resistors xra and xrb
 FILTER_R_L    = 0.5
 FILTER_CAP_W  = 20           # filter gate capacitor, one finger
 FILTER_CAP_L  = 10

@@ -13,7 +13,7 @@ from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, cuts, hbar, label, 
 # The copy and the cancel sink are drawn as MP and the b sink of the core are,
 # so that each takes the same model bin and the same share of diffusion.
 
-TRIM_SIDE     = 2.3          # xtrim, capm side, retuned after extraction
+TRIM_SIDE     = 1.4          # xtrim, capm side, retuned after extraction
 
 COPY_W        = 120          # xcp, as MP
 COPY_L        = 1
@@ -28,7 +28,7 @@ SINK_W        = 120          # xcs, as the b sink
 SINK_L        = 1
 SINK_FINGERS  = 12           # even
 
-FILTER_R_W    = 0.42         # xrc
+FILTER_R_W    = 2            # xrc
 FILTER_R_L    = 0.5
 FILTER_CAP_W  = 80           # xcfc1 to xcfc4
 FILTER_CAP_L  = 10
@@ -73,9 +73,10 @@ def draw():
     # ------------------------------------------------------------------
     # Gate filter: xrc beside the sink bus, capacitor rows below it
     # ------------------------------------------------------------------
-    # xrc's source column sits on the level of the sink's gate bus, so that
-    # nbias_c stays under the sink and away from out.
-    resistor = mos("n", sink.right + GAP, filter_bus["yc"] - FILTER_R_W / 2, FILTER_R_W, FILTER_R_L,
+    # xrc's source column starts at the level of the sink's gate bus, so that
+    # nbias_c stays under the sink and away from out. It grows upwards, clear
+    # of the tap strip under the bus.
+    resistor = mos("n", sink.right + GAP, filter_bus["yc"] - 0.21, FILTER_R_W, FILTER_R_L,
                    ["nbias_c", "nbias"], ["vdd"], bus="top")
     hbar("m1", filter_bus["x2"] - 0.2, resistor.centres[0], filter_bus["yc"], 0.36)
     label("m1", "nbias", resistor.centres[1], resistor.y + FILTER_R_W / 2)
