@@ -77,10 +77,11 @@ xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    nf=4 ad=7.98  as
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* The a sink sets the MF current. 12.5 reference units as 10 fingers of W=10
-* L=1, smaller than the cancel sink, so that the supply currents at a and out
-* cancel at f0.
-xsa    a   nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=100  l=1    nf=10 ad=14.5  as=14.5  pd=102.9  ps=102.9
+* The a sink is the cancel sink's twin, 15 reference units as 12 fingers of
+* W=10 L=1, so that the two drains, both at node a's level and both following
+* vdd, draw equal and opposite supply currents at every corner. The 2.5 units
+* that MF must not carry come back from a PMOS source in the output mirror.
+xsa    a   nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * 15 reference units for MP's 300 uA, 12 fingers of W=10 L=1
 xsb    bs  nbias_b vss vss  sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * cascode at 17.5 x the W=0.6 ncasc diode, kept small because its drain junction

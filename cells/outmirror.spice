@@ -29,12 +29,25 @@ xcfc3  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as
 xcfc4  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * ------------------------------------------------------------------------------
+* Source into a
+* ------------------------------------------------------------------------------
+* 2.5 units of the a sink's 15, from the pcasc line, so that MF carries 12.5
+* units as before. Its drain junction and output conductance sit between a and
+* vdd, which move together, so it adds no supply current.
+xsrc   a     pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=14  l=1    ad=4.06  as=4.06  pd=28.58  ps=28.58
+
+* ------------------------------------------------------------------------------
 * Balance trim
 * ------------------------------------------------------------------------------
-* About 4 fF from out to vss sets the section's own supply error in
-* quadrature near half the current that 50 fF at in draws, so a source with
-* 50 fF to vss or to vdd stays 30 dB down. Out follows vdd through the next
-* section's input, so this capacitor draws supply current into the output.
-xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* The section's own supply error must sit in quadrature near half the current
+* that 50 fF at in draws, so that a source with 50 fF to vss or to vdd stays
+* 30 dB down. Out follows vdd through the next section's input, so admittance
+* from out to vss draws supply current into the output. About 8 fF sets the
+* quadrature part. About 17 uS at tt, through 0.24 pF so that no DC current
+* flows, takes out the in-phase part that the sinks leave, and its nfet grows
+* in conductance from the slow to the fast corner as that part does.
+xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xtrc   out   trim  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xtrr   trim  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=7    ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 .ends outmirror

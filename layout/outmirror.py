@@ -13,7 +13,7 @@ from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, cuts, hbar, label, 
 # The copy and the cancel sink are drawn as MP and the b sink of the core are,
 # so that each takes the same model bin and the same share of diffusion.
 
-TRIM_SIDE     = 1.4          # xtrim, capm side, retuned after extraction
+TRIM_SIDE     = 1.0          # xtrim, capm side, retuned after extraction
 
 COPY_W        = 120          # xcp, as MP
 COPY_L        = 1
