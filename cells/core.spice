@@ -79,7 +79,7 @@ xca1   a   vdd   a   a    sky130_fd_pr__nfet_01v8 w=55   l=5    nf=4 ad=7.98  as
 * ------------------------------------------------------------------------------
 * The a sink is the cancel sink's twin, 15 reference units as 12 fingers of
 * W=10 L=1, so that the two drains, both at node a's level and both following
-* vdd, draw equal and opposite supply currents at every corner. The 2.5 units
+* vdd, draw equal and opposite supply currents at every corner. The 2.3 units
 * that MF must not carry come back from a PMOS source in the output mirror.
 xsa    a   nbias_a vss vss  sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4  as=17.4  pd=123.48 ps=123.48
 * 15 reference units for MP's 300 uA, 12 fingers of W=10 L=1

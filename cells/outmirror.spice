@@ -31,9 +31,10 @@ xcfc4  vss   nbias_c vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=10   ad=5.8   as
 * ------------------------------------------------------------------------------
 * Source into a
 * ------------------------------------------------------------------------------
-* 2.5 units of the a sink's 15, from the pcasc line, so that MF carries 12.5
-* units as before. Its drain junction and output conductance sit between a and
-* vdd, which move together, so it adds no supply current.
+* 2.3 units of the a sink's 15 (W/L 14 against the pcasc diode's 6), so that MF
+* carries about 12.7 units, near the 12.5 of a sink without a source. Its drain
+* junction and output conductance sit between a and vdd, which move together,
+* so it adds no supply current.
 xsrc   a     pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=14  l=1    ad=4.06  as=4.06  pd=28.58  ps=28.58
 
 * ------------------------------------------------------------------------------

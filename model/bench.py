@@ -65,6 +65,8 @@ class Mirrors:
     cancel: dict
     copy: dict
     capacitor: dict
+    source: dict
+    source_reference: dict
 
     @classmethod
     def from_cells(cls, cells: Path = CELLS) -> "Mirrors":
@@ -74,11 +76,23 @@ class Mirrors:
             sink_b=device_size(cells / "core.spice", "xsb"),
             cancel=device_size(cells / "outmirror.spice", "xcs"),
             copy=device_size(cells / "outmirror.spice", "xcp"),
-            capacitor=device_size(cells / "core.spice", "xcf"))
+            capacitor=device_size(cells / "core.spice", "xcf"),
+            source=device_size(cells / "outmirror.spice", "xsrc"),
+            source_reference=device_size(cells / "bias.spice", "xpd"))
 
     def ratio(self, device: dict) -> float:
         """Current of a sink over iref, from its W/L against the reference's."""
         return (device["w"] / device["l"]) / (self.reference["w"] / self.reference["l"])
+
+    def source_ratio(self) -> float:
+        """Current of the PMOS source into a over iref. Its reference is the
+        pcasc diode, which carries one copy of iref."""
+        return ((self.source["w"] / self.source["l"])
+                / (self.source_reference["w"] / self.source_reference["l"]))
+
+    def mf_ratio(self) -> float:
+        """MF's current over iref: the a sink less the source into a."""
+        return self.ratio(self.sink_a) - self.source_ratio()
 
 
 # ------------------------------------------------------------------------------
@@ -98,7 +112,7 @@ class Case:
 
 
 def block_cases(mirrors: Mirrors) -> list[Case]:
-    step_a = STEP * IREF * mirrors.ratio(mirrors.sink_a)
+    step_a = STEP * IREF * mirrors.mf_ratio()
     step_b = STEP * IREF * mirrors.ratio(mirrors.sink_b)
     cases = [Case(f"code{code}", code=code) for code in CODES]
     cases += [
@@ -362,10 +376,13 @@ def mismatch_terms(mirrors: Mirrors, gm_over_i: float, slopes: dict,
     sink_b = sigma_current(mirrors.sink_b, drawn=True) * IREF * mirrors.ratio(mirrors.sink_b)
     cancel = sigma_current(mirrors.cancel, drawn=False) * IREF * mirrors.ratio(mirrors.cancel)
     copy = section.gm_c * biquad.sigma_vt("pfet", mirrors.copy["w"], mirrors.copy["l"])
+    # the source's gm scaled from the copy's, both PMOS in saturation
+    source_gm = section.gm_c * mirrors.source_ratio() / mirrors.ratio(mirrors.cancel)
+    source = source_gm * biquad.sigma_vt("pfet", mirrors.source["w"], mirrors.source["l"])
     capacitor = biquad.sigma_mim(mirrors.capacitor["w"], mirrors.capacitor["l"])
     return {
         "reference": slopes["iref"] * reference,
-        "sink_a": slopes["mf_current"] * sink_a,
+        "sink_a": slopes["mf_current"] * math.hypot(sink_a, source),
         "sink_b": slopes["mp_current"] * sink_b,
         "source_dc": slopes["mf_current"] * math.hypot(cancel, copy),
         # CF taken as all of C_ab, an upper bound
@@ -431,7 +448,7 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
     iref_share = step_share(runs, section, f0, "iref_up", "iref_down")
     vdd_share = step_share(runs, section, f0, "vdd_up", "vdd_down")
     temp_share = step_share(runs, section, f0, "temp_up", "temp_down")
-    step_a = STEP * IREF * mirrors.ratio(mirrors.sink_a)
+    step_a = STEP * IREF * mirrors.mf_ratio()
     step_b = STEP * IREF * mirrors.ratio(mirrors.sink_b)
     slopes = {"iref": iref_share / span,
               "mf_current": step_share(runs, section, f0, "mf_up", "mf_down") / step_a,
@@ -459,7 +476,8 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
     noise_freq, density = noise["scale"], noise["onoise_spectrum"]
     sinks = biquad.Sinks(a=gm_over_i * IREF * mirrors.ratio(mirrors.sink_a),
                          b=gm_over_i * IREF * mirrors.ratio(mirrors.sink_b),
-                         cancel=gm_over_i * IREF * mirrors.ratio(mirrors.cancel))
+                         cancel=gm_over_i * IREF * mirrors.ratio(mirrors.cancel),
+                         source=section.gm_c * mirrors.source_ratio() / mirrors.ratio(mirrors.cancel))
     strip = biquad.Fixture.strip(section)
     model_density = biquad.output_noise(strip, sinks, temp, noise_freq)
     at_f0 = float(np.exp(np.interp(np.log(measured[0].f0), np.log(noise_freq), np.log(density))))

@@ -438,20 +438,23 @@ def sigma_mim(width: float, length: float) -> float:
 
 @dataclass(frozen=True)
 class Sinks:
-    """Transconductance of the NMOS sinks of one section (S)."""
+    """Transconductance of the NMOS sinks of one section and of the PMOS
+    source into a (S)."""
 
     a: float
     b: float
     cancel: float
+    source: float = 0.0
 
 
 def source_densities(section: Section, sinks: Sinks, temp_c: float,
                      gamma_n: float = GAMMA_NFET, gamma_p: float = GAMMA_PFET) -> dict:
-    """Drain current noise (A^2/Hz) into ports a, b and out: MF and the a sink,
-    MP and the b sink, the copy and the cancel sink, each 4kT gamma gm."""
+    """Drain current noise (A^2/Hz) into ports a, b and out: MF, the a sink
+    and the source into a, MP and the b sink, the copy and the cancel sink,
+    each 4kT gamma gm."""
     four_kt = 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS)
     return {
-        "a": four_kt * gamma_n * (section.gm_f + sinks.a),
+        "a": four_kt * (gamma_n * (section.gm_f + sinks.a) + gamma_p * sinks.source),
         "b": four_kt * (gamma_p * section.gm_p + gamma_n * sinks.b),
         "out": four_kt * (gamma_p * section.gm_c + gamma_n * sinks.cancel),
     }

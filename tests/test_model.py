@@ -246,6 +246,17 @@ def test_noise_sources_by_hand():
     assert densities["out"] == pytest.approx(four_kt * (2e-3 + 2 * 3e-3))
 
 
+def test_source_into_a_noise_by_hand():
+    # the PMOS source adds gamma_p gm at a, and nothing at b or out
+    quiet = biquad.Sinks(a=2.5e-3, b=3e-3, cancel=3e-3)
+    loud = biquad.Sinks(a=2.5e-3, b=3e-3, cancel=3e-3, source=0.4e-3)
+    four_kt = 4 * 1.380649e-23 * 300.15
+    before = biquad.source_densities(HAND, quiet, 27.0, gamma_n=2.0, gamma_p=1.0)
+    after = biquad.source_densities(HAND, loud, 27.0, gamma_n=2.0, gamma_p=1.5)
+    assert after["a"] - before["a"] == pytest.approx(four_kt * 1.5 * 0.4e-3)
+    assert after["out"] == pytest.approx(four_kt * (1.5 * 2e-3 + 2 * 3e-3))
+
+
 def test_out_port_noise_reaches_the_output_directly():
     # only the copy makes noise, and the load shorts the output
     sinks = biquad.Sinks(a=0.0, b=0.0, cancel=0.0)
@@ -386,3 +397,30 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(RuntimeError):
         bench.environment("SIGNOFF_DIR")
+
+
+def write_cells(folder: Path, source: bool = True) -> Path:
+    (folder / "bias.spice").write_text(
+        "xnb nbias nbias vss vss nfet w=8 l=1\n"
+        "xpd pcasc pcasc vdd vdd pfet w=6 l=1\n")
+    (folder / "core.spice").write_text(
+        "xsa a nbias_a vss vss nfet w=120 l=1 nf=12\n"
+        "xsb bs nbias_b vss vss nfet w=120 l=1 nf=12\n"
+        "xcf b a cap w=30 l=30\n")
+    (folder / "outmirror.spice").write_text(
+        "xcp oc a vdd vdd pfet w=120 l=1 nf=12\n"
+        "xcs out nbias_c vss vss nfet w=120 l=1 nf=12\n"
+        + ("xsrc a pcasc vdd vdd pfet w=14 l=1\n" if source else ""))
+    return folder
+
+
+def test_mf_current_is_the_a_sink_less_the_source(tmp_path):
+    mirrors = bench.Mirrors.from_cells(write_cells(tmp_path))
+    assert mirrors.ratio(mirrors.sink_a) == pytest.approx(15.0)
+    assert mirrors.source_ratio() == pytest.approx(14 / 6)
+    assert mirrors.mf_ratio() == pytest.approx(15.0 - 14 / 6)
+
+
+def test_cells_without_the_source_fail(tmp_path):
+    with pytest.raises(ValueError):
+        bench.Mirrors.from_cells(write_cells(tmp_path, source=False))
