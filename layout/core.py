@@ -55,8 +55,8 @@ MP_L          = 1
 MP_FINGERS    = 12           # even
 MP_DUMMIES    = 1            # dummy fingers at each end
 
-SINK_A_W      = 100          # a sink
-SINK_A_FINGERS = 10          # even
+SINK_A_W      = 120          # a sink
+SINK_A_FINGERS = 12          # even
 SINK_B_W      = 120          # b sink
 SINK_B_FINGERS = 12          # even
 SINK_L        = 1
