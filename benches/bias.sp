@@ -11,7 +11,7 @@ bias: margin of nbias, ncasc and pcasc into their design windows
 * VDSAT. VDSAT and the source of a cascode follow their gate line about one for
 * one, so an edge lies a device's saturation margin away from the line.
 *
-*   nbias  high  the a sink (W=100 L=1 nf=10) at VDS = v(a), the lowest drain
+*   nbias  high  the a sink (W=120 L=1 nf=12) at VDS = v(a), the lowest drain
 *                of any sink; the cancel sink sits at the same VDS. There is
 *                no low edge, because a lower nbias only lowers VDSAT.
 *   ncasc  low   the b sink under the cascode, whose drain bs follows ncasc
@@ -43,8 +43,9 @@ xsb     bs     nbias  0      0      sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 
 vbref   bref   0      {vdd - vsd_mp}
 eloop   a      0      b      bref   1e4
 
-* a sink at node a
-xsa     a      nbias  0      0      sky130_fd_pr__nfet_01v8 w=100  l=1    nf=10 ad=14.5 as=14.5 pd=102.9  ps=102.9
+* a sink at node a, and the output mirror's source into a from pcasc
+xsa     a      nbias  0      0      sky130_fd_pr__nfet_01v8 w=120  l=1    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xsrc    a      pcasc  vdd    vdd    sky130_fd_pr__pfet_01v8 w=14   l=1          ad=4.06 as=4.06 pd=28.58  ps=28.58
 
 * output copy and its cascode into out, held at node a
 xcp     oc     a      vdd    vdd    sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
