@@ -4,9 +4,10 @@ outmirror: copy current against a bench MP at the same gate voltage
 * ------------------------------------------------------------------------------
 * Node a is set by a loop that gives the bench MP the b sink's current at its
 * own VSD of 0.55 V, as in the core. The block's out is held at node a, where
-* the next section's input sits. The block's vdd current is taken as the
-* copy's current. The cancel sink's filter resistor has its gate on that supply
-* too, but a gate draws no DC current.
+* the next section's input sits. The block's vdd current is the copy's plus
+* that of xsrc, whose drain is the only DC path out of the block's a pin. That
+* pin is fed through vsrc, and the copy's current is the vdd current less the
+* current in vsrc. The gates of xrc and xtrr on vdd draw no DC current.
 
 .param vsd_mp=0.55
 
@@ -37,23 +38,27 @@ eloop   a      0      b      bref   1e4
 * ------------------------------------------------------------------------------
 * Block under test
 * ------------------------------------------------------------------------------
-xout    a      out    nbias  pcasc  vdd_block 0 outmirror
+vsrc    a_block a      0
+xout    a_block out    nbias  pcasc  vdd_block 0 outmirror
 eout    out_hold 0    a      0      1
 vout    out_hold out  0
 
 .control
 set num_threads=1
 op
-let i_copy = i(vblock)
+let i_src = i(vsrc)
+let i_copy = i(vblock) - i_src
 let i_mp = i(vmp)
 let error = 100*(i_copy - i_mp)/i_mp
 let vsd = v(vdd) - v(b)
 let ua_copy = i_copy*1e6
 let ua_mp = i_mp*1e6
+let ua_src = i_src*1e6
 let va = v(a)
 let vpcasc = v(pcasc)
 echo "copy_ua = $&ua_copy"
 echo "mp_ua = $&ua_mp"
+echo "src_ua = $&ua_src"
 echo "mp_vsd_v = $&vsd"
 echo "a_v = $&va"
 echo "pcasc_v = $&vpcasc"

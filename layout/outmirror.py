@@ -13,7 +13,10 @@ from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, cuts, hbar, label, 
 # The copy and the cancel sink are drawn as MP and the b sink of the core are,
 # so that each takes the same model bin and the same share of diffusion.
 
-TRIM_SIDE     = 1.0          # xtrim, capm side, retuned after extraction
+TRIM_SIDE     = 2            # xtrim, capm side, retuned after extraction
+TRIM_CAP_SIDE = 11           # xtrc, capm side
+TRIM_RES_W    = 0.42         # xtrr
+TRIM_RES_L    = 7
 
 COPY_W        = 120          # xcp, as MP
 COPY_L        = 1
@@ -23,6 +26,10 @@ COPY_DUMMIES  = 1            # dummy fingers at each end
 CASC_W        = 100          # xcc
 CASC_L        = 0.15
 CASC_FINGERS  = 10           # even
+
+SRC_W         = 14           # xsrc
+SRC_L         = 1
+SRC_FINGERS   = 2
 
 SINK_W        = 120          # xcs, as the b sink
 SINK_L        = 1
@@ -40,12 +47,15 @@ FILTER_ROW    = 2            # fingers in one filter row
 # ------------------------------------------------------------------------------
 
 GAP           = 1.0          # sink to xrc diffusion
-ROW_GAP       = 1.0          # copy to cascode diffusion
+ROW_GAP       = 1.0          # diffusion gap in the PMOS row
 RING_GAP      = 0.8          # PMOS row to its n-well ring
 WELL_MARGIN   = 0.3          # n-well past the n-tap ring
 MARGIN        = 0.6          # everything to the substrate ring
 TRIM_MARGIN   = 0.3          # bottom plate past capm
 TRIM_CLEAR    = 1.4          # capm to the out pad on met3, 1.34 in Magic's rules
+MIM_GAP       = 1.7          # capm to capm of xtrim and xtrc, 1.64 in Magic's rules
+PLATE_VIA     = 0.3          # trim via2 centre to xtrc's capm, 0.2 in Magic's rules
+TRIM_RES_GAP  = 0.5          # xrc gate bus to xtrr diffusion
 
 
 def mim(x, y, side):
@@ -57,7 +67,8 @@ def mim(x, y, side):
 
 
 def draw():
-    assert COPY_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0 and SINK_FINGERS % 2 == 0
+    assert COPY_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0 and SINK_FINGERS % 2 == 0 and SRC_FINGERS % 2 == 0
+    assert SRC_W / SRC_FINGERS <= COPY_W / COPY_FINGERS, "xsrc fits the row height"
     assert abs(COPY_W / COPY_FINGERS - CASC_W / CASC_FINGERS) < 1e-9, "copy and cascode share one row height"
     assert FILTER_CAP_W % (FILTER_FINGER * FILTER_ROW) == 0, "filter rows are full"
 
@@ -100,16 +111,22 @@ def draw():
     vbar("m2", filter_x, min(filter_buses), max(filter_buses), 0.3)
 
     # ------------------------------------------------------------------
-    # Copy and cascode in one n-well, inside an n-tap ring on vdd
+    # Copy, xsrc and cascode in one n-well, inside an n-tap ring on vdd
     # ------------------------------------------------------------------
+    # xsrc sits between the copy and the cascode, top-aligned with them, so
+    # that its gate bus meets pcasc and its drain is a short hop from a.
     copy_columns, copy_gates = paired_row("vdd", "oc", "a", COPY_FINGERS, COPY_DUMMIES)
     casc_columns = ["oc"] + ["out", "oc"] * (CASC_FINGERS // 2)
+    src_columns = ["vdd"] + ["a", "vdd"] * (SRC_FINGERS // 2)
 
     ring_y1 = sink_tracks["out"] + 0.5
     copy_tracks = tracks(["out", "oc"], ring_y1 + TAP + 0.55)
     row_y = copy_tracks["oc"] + 0.55
     copy = mos("p", sink.x, row_y, COPY_W / COPY_FINGERS, COPY_L, copy_columns, copy_gates, bus="top")
-    casc = mos("p", copy.right + ROW_GAP, row_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns,
+    src_y = copy.top - SRC_W / SRC_FINGERS
+    src = mos("p", copy.right + ROW_GAP, src_y, SRC_W / SRC_FINGERS, SRC_L, src_columns,
+              ["pcasc"] * SRC_FINGERS, bus="top")
+    casc = mos("p", src.right + ROW_GAP, row_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns,
                ["pcasc"] * CASC_FINGERS, bus="top")
 
     # ring over the xrc gate too
@@ -138,6 +155,20 @@ def draw():
     label("m1", "a", a_bus["x1"] + 0.2, a_bus["yc"])
     label("m1", "pcasc", pcasc_bus["x1"] + 0.2, pcasc_bus["yc"])
 
+    # xsrc sources on the ring, gate onto the cascode's bus, drain over to a
+    src_bus = src.segment("pcasc")
+    hbar("m1", src_bus["x2"] - 0.2, pcasc_bus["x1"] + 0.2, pcasc_bus["yc"], 0.36)
+    for i, net in enumerate(src.columns):
+        if net == "vdd":
+            src.strip(i, ring_y1 + TAP / 2)
+    drain_x = src.centres[src.columns.index("a")]
+    drain_y = src.top - 0.2
+    a_x = a_bus["x2"] - 0.2
+    via1(drain_x, drain_y, lower="v", upper="v")
+    via1(a_x, a_bus["yc"], lower="h", upper="h")
+    vbar("m2", drain_x, drain_y, a_bus["yc"] + 0.15, 0.3)
+    hbar("m2", a_x, drain_x + 0.15, a_bus["yc"], 0.3)
+
     # out down across the ring to the sink drains
     sink_out = [sink.centres[i] for i, net in enumerate(sink.columns) if net == "out"]
     out_x = min(out_xs)
@@ -147,20 +178,37 @@ def draw():
     label("m2", "out", out_x, (sink_tracks["out"] + ring_y1) / 2)
 
     # ------------------------------------------------------------------
-    # Balance trim under the out corner, bottom plate up to the vss track
+    # Balance trims under the out corner
     # ------------------------------------------------------------------
-    # The top plate's met4 drops from a stack at the corner of the out wires,
-    # which keeps out short. The bottom plate reaches the vss track beside
-    # that stack, 0.3 from its met3.
+    # Both top plates hang from one met4 bar at the capm tops, which drops
+    # to a stack at the corner of the out wires, so out stays short. xtrr
+    # lies above xrc under xtrc, gate on xrc's vdd line, with its drain
+    # stacked up to a tab of the trim plate just left of xtrc's capm.
     trim_top = sink_tracks["out"] - 0.25 - TRIM_CLEAR
-    trim_x = out_x - TRIM_SIDE / 2
-    mim(trim_x, trim_top - TRIM_SIDE, TRIM_SIDE)
+
+    shunt = mos("n", gate_x + 0.35, gate["yc"] + BUS_H / 2 + TRIM_RES_GAP, TRIM_RES_W, TRIM_RES_L,
+                ["trim", "vss"], ["vdd"], bus="top")
+    shunt_gate = shunt.segment("vdd")
+    hbar("m1", gate_x, shunt_gate["x1"] + 0.2, shunt_gate["yc"], 0.36)
+    shunt.strip(1, strips[0] + TAP / 2)
+    trim_x = shunt.centres[0]
+    trim_y = shunt.y + TRIM_RES_W / 2
+    via1(trim_x, trim_y, lower="v", upper="h")
+    via2(trim_x, trim_y)
+
+    coupling_x = trim_x + PLATE_VIA
+    mim(coupling_x, trim_top - TRIM_CAP_SIDE, TRIM_CAP_SIDE)
+
+    trim_x1 = coupling_x - MIM_GAP - TRIM_SIDE
+    mim(trim_x1, trim_top - TRIM_SIDE, TRIM_SIDE)
+    plate_x = trim_x1 + TRIM_SIDE / 2
+    vbar("m3", plate_x, trim_top, sink_tracks["vss"] + 0.25, 0.5)
+    via2(plate_x, sink_tracks["vss"])
+
     via2(out_x, sink_tracks["out"])
     via3(out_x, sink_tracks["out"])
-    vbar("m4", out_x, trim_top - 0.3, sink_tracks["out"] + 0.25, 0.5)
-    plate_x = out_x + 0.8
-    vbar("m3", plate_x, trim_top - 0.3, sink_tracks["vss"] + 0.25, 0.5)
-    via2(plate_x, sink_tracks["vss"])
+    vbar("m4", out_x, trim_top - 0.5, sink_tracks["out"] + 0.25, 0.5)
+    hbar("m4", min(plate_x, out_x), max(out_x, coupling_x + 0.5), trim_top - 0.25, 0.5)
 
     # ------------------------------------------------------------------
     # Substrate ring on vss
