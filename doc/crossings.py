@@ -60,9 +60,10 @@ def list_table(text: str, keep: list[str]) -> str:
 
 
 def run_outcome(returncode: int, table: str | None, tail: str) -> tuple[str, str]:
-    """The table of one run and an error. signoff sim exits 1 when a row
-    misses, so a table with a missed row stands with exit 1; any other
-    non-zero exit, or no table, is a failed run."""
+    """The table of one run and an error. signoff sim exits 1 when a binding
+    row misses, and a missed stretch row leaves the exit at 0, so a table
+    with a binding miss stands with exit 1 and one without with exit 0; any
+    other exit, or no table, is a failed run."""
     if table is None:
         return "", f"the run failed (exit {returncode}), no table: {tail}"
     try:
@@ -70,7 +71,8 @@ def run_outcome(returncode: int, table: str | None, tail: str) -> tuple[str, str
         statuses = [cells[0] for cells in signoff_table.columns(header, rows, ["Status"])]
     except signoff_table.TableError as problem:
         return "", f"the run failed (exit {returncode}): {problem}"
-    missed = any(status.startswith("missed") for status in statuses)
+    missed = any(status.startswith("missed") and not status.endswith("(stretch)")
+                 for status in statuses)
     if returncode == 0 and not missed:
         return table, ""
     if returncode == 1 and missed:
@@ -79,8 +81,9 @@ def run_outcome(returncode: int, table: str | None, tail: str) -> tuple[str, str
 
 
 def simulate(benches: list[str], corner: str, folder: Path, schematic: bool) -> tuple[str, str]:
+    # nominal runs only: the mismatch rows are judged at the corners of CI
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1",
-               "--out", str(folder)]
+               "--samples", "0", "--out", str(folder)]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

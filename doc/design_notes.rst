@@ -323,7 +323,8 @@ referred to its input, so 30 dB allows 0.632 uA.
    and the output mirror together, so it is not a recorded attempt and
    was not taken into the circuit; the row stays in signoff/pending
    while the channel, the drawn macro and the power-down mode are built,
-   and the candidate is taken up after them.
+   and the candidate is taken up after them. It was taken up before the
+   channel instead, as attempt 4 (section 9).
 
 
 8. Bias block and output mirror drawn
@@ -343,6 +344,8 @@ mirror with the kit's models (not kept), on 2026-12-24.
    W=8 fingers on one diffusion with a shared source, the other two copies
    at their own widths beside them, and a W=8 dummy at each end. The nbias
    line then reads 0.7474 V at tt on both the schematic and the extraction.
+   Section 9 moves every nbias mirror to L=1 at the same widths, drawn in
+   the same way.
 
 8.2 Open diode ties
    A one-finger diode (xrp) had its gate bus stop short of its drain column,

@@ -91,6 +91,27 @@ def test_exit_2_fails_even_with_a_table():
     assert table == "" and "exit 2" in error
 
 
+STRETCH = MET.replace("| 69.83 | uA | fs_hot | -4.2295 | 69.83 | met on the schematic |",
+                      "| 69.83 | uA | fs_hot | -4.2295 | 69.83 | missed on the schematic (stretch) |")
+
+
+def test_stretch_miss_alone_stands_at_exit_0():
+    assert STRETCH != MET
+    table, error = crossings.run_outcome(0, STRETCH, "")
+    assert error == "" and table == STRETCH
+
+
+def test_exit_1_with_only_a_stretch_miss_fails():
+    table, error = crossings.run_outcome(1, STRETCH, "crash")
+    assert table == "" and "exit 1" in error
+
+
+def test_binding_miss_beside_a_stretch_miss_needs_exit_1():
+    both = STRETCH + "| power | at most 2 | 2.5 | mW | tt | 2.5 | 2.5 | missed on the schematic |\n"
+    assert crossings.run_outcome(1, both, "")[1] == ""
+    assert "exit 0" in crossings.run_outcome(0, both, "")[1]
+
+
 def test_missing_or_garbled_table_fails():
     assert crossings.run_outcome(1, None, "no deck")[1].startswith("the run failed")
     assert crossings.run_outcome(0, "f0 = 1\n", "")[1].startswith("the run failed")
