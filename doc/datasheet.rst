@@ -16,8 +16,11 @@ current, so tuning comes from the gm of the selected MF. While band 1 is
 selected, a current step of about 60 uA from vdd into the input node lowers
 MF1's current, which keeps MP out of triode when hot and separates band 1
 from band 2. The output is a cascoded copy of MP's drain current, balanced by
-a sink identical to the b sink. The circuit has no op-amp, no current
-conveyor and no resistor.
+a sink identical to the b sink. Every sink whose drain follows the supply
+takes its gate from its own low-passed copy of the nbias line, and a small
+trim network at the output balances the section's own supply current, so one
+section keeps 30 dB of supply rejection by itself (section 6.1). The circuit
+has no op-amp, no current conveyor and no resistor.
 
 The blocks and their signals are shown below.
 
@@ -79,16 +82,16 @@ Band change time       100 ns, code edge to output within 0.2 uA of final
 =====================  ==================================================
 
 The band code selects the devices below. The f0 column comes from the ac
-bench at tt on the extracted core, in the whole run of 2026-12-24.
+bench at tt on the extracted blocks, in the whole run of 2026-12-25.
 
 =====  ===========  ==============  ===========
 Code   Selected     MF units        f0 at tt
 =====  ===========  ==============  ===========
-0      MF6          16              128.0 MHz
+0      MF6          16              128.2 MHz
 1      MF5          6               118.5 MHz
 2      MF4          4               111.4 MHz
-3      MF3          3               105.6 MHz
-4      MF2          2                96.4 MHz
+3      MF3          3               105.4 MHz
+4      MF2          2                96.2 MHz
 5      MF1          2 and the step   89.2 MHz
 6, 7   MF1          2 and the step  as code 5
 =====  ===========  ==============  ===========
@@ -100,10 +103,11 @@ Code   Selected     MF units        f0 at tt
 ~~~~~~~~~~~~~~~~~~
 
 The table below is the one that `signoff run signoff/biquad.toml` writes for
-datasheets, copied by `make readme` from the whole run of 2026-12-24 (`.ci/run`
-in a fresh clone). Every analog row simulates the extracted core in the
-section under test and in its preceding and load sections, with the
-extracted bias block and output mirror and the decoder's kit cells. Because
+datasheets, copied by `make readme` from the whole run of 2026-12-25 (`make
+test`). Every analog row simulates the extracted core in the section under
+test and in its preceding and load sections, with the extracted bias block
+and output mirror, the estimated wire loads between them and the decoder's
+kit cells. Because
 the decoder has no layout, signoff reads "on the schematic" for every row of
 this configuration. The model
 rows compare the model with those transistors, and the logic rows come from
@@ -126,83 +130,83 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - Status
    * - top-band f0 (code 0), extracted core
      - at least 90
-     - 107.5
+     - 108.13
      - MHz
      - ss_hot
-     - 107.5
-     - 149.72
+     - 108.13
+     - 149.96
      - met on the schematic
    * - f0 of code 0 over f0 of code 5
      - at least 1.25
-     - 1.4112
+     - 1.4145
      - 
      - ff_cold
-     - 1.4112
-     - 1.4461
+     - 1.4145
+     - 1.4479
      - met on the schematic
    * - smallest fall of f0 from one code to the next, codes 0 to 5
      - at least 0.1
-     - 4.9516
+     - 5.015
      - %
      - ff_cold
-     - 4.9516
-     - 9.0442
+     - 5.015
+     - 9.0961
      - met on the schematic
    * - top-band f0 sigma over mean, no trim, mismatch at typical
      - at most 0.02
-     - 0.0063995
+     - 0.014536
      - 
      - tt, sigma/mean of 30 samples
-     - 0.0063995
-     - 0.0063995
+     - 0.014536
+     - 0.014536
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 0
      - at most 3
-     - 2.8215
+     - 2.801
      - %
      - ff_cold
-     - 2.535
-     - 2.8215
+     - 2.539
+     - 2.801
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 5
      - at most 3
-     - 1.9655
+     - 1.9408
      - %
      - ff_cold
-     - 1.6737
-     - 1.9655
+     - 1.6464
+     - 1.9408
      - met on the schematic
    * - output from a 20 uA input tone over output from a 20 mV supply tone, both at f0, code 0, extracted core
      - at least 30
-     - 46.533
+     - 47.422
      - dB
      - ss_cold
-     - 46.533
-     - 63.96
+     - 47.422
+     - 65.57
      - met on the schematic
    * - whole circuit, idle, taken from a transient after start-up
      - at most 2
-     - 1.661
+     - 1.7505
      - mW
      - tt
-     - 1.661
-     - 1.661
+     - 1.7505
+     - 1.7505
      - met on the schematic
    * - least Q over codes 0 to 5
      - at least 1.5
-     - 1.4092
+     - 1.3593
      - 
      - ss_hot
-     - 1.4092
-     - 2.3681
+     - 1.3593
+     - 2.2737
      - missed on the schematic (stretch)
    * - greatest Q over codes 0 to 5
      - at most 4
-     - 2.3681
+     - 2.2737
      - 
      - ff_cold
-     - 1.4092
-     - 2.3681
+     - 1.3593
+     - 2.2737
      - met on the schematic (stretch)
    * - codes whose band is the one selected, of 8
      - at least 8
@@ -214,35 +218,35 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met on the schematic
    * - worst distance of the peak gain from 0 dB, codes 0 and 5
      - at most 2
-     - 0.7884
+     - 1.2535
      - dB
      - ss_cold
-     - 0.075032
-     - 0.7884
+     - 0.35565
+     - 1.2535
      - met on the schematic
    * - time for the output to ring down to 1% of a 20 uA input step, codes 0 and 5
      - at most 150
-     - 26.47
+     - 22.983
      - ns
      - ss_hot
-     - 19.324
-     - 26.47
+     - 16.931
+     - 22.983
      - met on the schematic
    * - time from the supply ramp's end until the supply current is within 1% of its final value
      - at most 2
-     - 0.65985
+     - 0.82157
      - us
-     - fs_hot
-     - 0.517
-     - 0.65985
+     - ss_cold
+     - 0.49181
+     - 0.82157
      - met on the schematic
    * - model top-band f0 against the transistors at the same corner
      - at most 5
-     - 0.88155
+     - 1.3737
      - %
      - ss_cold
-     - 0.71675
-     - 0.88155
+     - 1.1664
+     - 1.3737
      - met on the schematic
    * - self-checking bench failures against the decoder's model
      - at most 0
@@ -286,36 +290,44 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met
    * - output DC current into the next section, codes 0 and 5
      - at least -9, at most 9
-     - -5.018
+     - 5.115
      - uA
-     - ss_cold
-     - -5.018
-     - 4.7149
+     - fs_hot
+     - -4.5616
+     - 5.115
      - met on the schematic
    * - supply rejection with the tone on the IP's own supply only, code 0
      - at least 30
-     - 9.7581
+     - 8.607
      - dB
      - ss_cold
-     - 9.7581
-     - 13.273
+     - 8.607
+     - 11.026
      - missed on the schematic (stretch)
    * - supply rejection of one section driven by a current source with 50 fF to vss or to vdd, code 0
      - at least 30
-     - 22.957
+     - 31.858
      - dB
-     - ss_cold
-     - 22.957
-     - 37.446
-     - missed on the schematic
+     - ff_cold
+     - 31.858
+     - 37.658
+     - met on the schematic
+   * - supply_rejection_alone in ten fixed-seed mismatch samples, every sample judged
+     - at least 30
+     - 31.552
+     - dB
+     - ff_cold sample 6
+     - 31.552
+     - 35.223
+     - met on the schematic
    * - smallest step of f0 between adjacent codes, codes 0 to 5
      - at least 5
-     - 4.9516
+     - 5.015
      - %
      - ff_cold
-     - 4.9516
-     - 9.0442
-     - missed on the schematic (stretch)
+     - 5.015
+     - 9.0961
+     - met on the schematic (stretch)
 
 .. end of results table
 
@@ -326,8 +338,8 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
 
 .. image:: f0_corners.png
 
-The response of every code at tt is drawn below (ac bench, extracted core,
-whole run of 2026-12-24).
+The response of every code at tt is drawn below (ac bench, extracted blocks,
+whole run of 2026-12-25).
 
 .. image:: response_tt.png
 
@@ -361,20 +373,20 @@ published design gives 1.2% at 50 uA (section 8).
 
 The distortion is almost all second harmonic, from the square law of MF and
 MP, which the single-ended core does not cancel. The thd bench's Fourier
-table at 20 uA gives the split below (whole run of 2026-12-24, `.ci/run`,
+table at 20 uA gives the split below (whole run of 2026-12-25, `make test`,
 extracted core, bias block and output mirror).
 
 =================  ==========  ==========  ==========
 Corner and code    HD2         HD3         THD
 =================  ==========  ==========  ==========
-tt, code 0         2.70%       0.071%      2.70%
-tt, code 5         1.82%       0.033%      1.82%
-ff_cold, code 0    2.82%       0.076%      2.82%
-ff_cold, code 5    1.97%       0.038%      1.97%
+tt, code 0         2.68%       0.064%      2.68%
+tt, code 5         1.79%       0.030%      1.79%
+ff_cold, code 0    2.80%       0.068%      2.80%
+ff_cold, code 5    1.94%       0.034%      1.94%
 =================  ==========  ==========  ==========
 
 A following stage that is sensitive to even-order products (a mixer, for
-example) sees the HD2 figure, and one that is not sees about 0.08%.
+example) sees the HD2 figure, and one that is not sees about 0.07%.
 
 .. image:: thd_amplitude.png
 
@@ -386,19 +398,19 @@ simulates the core with its output mirror as a three-port (a, b, out) held at
 its operating point, at every code and with iref, vdd, temperature and the
 MF and MP currents moved, then the whole filter's ac in its fixture and
 .noise at code 0. The model takes every element from those block runs, so it
-follows the corner. Its f0 reads 0.4 to 0.9% high because it freezes the
+follows the corner. Its f0 reads 1.2 to 1.4% high because it freezes the
 elements at f0. The mismatch term rests on Pelgrom's law with the kit's
-threshold matching constants and reads 0.60% at tt against 0.64% from the
-mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy and the
-sinks of three sections, with gamma of 2 for the nfets and 1 for the pfets
-(the kit's thermal noise model at tt). The model leaves out 1/f noise (about
-2% of the noise power at f0), the switches' channel resistance and the bias
-lines.
+threshold matching constants and reads 1.15% at tt against 1.45% from the
+mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy, the
+sinks and the source into a of three sections, with gamma of 2 for the nfets
+and 1 for the pfets (the kit's thermal noise model at tt). The model leaves
+out 1/f noise (about 2% of the noise power at f0), the switches' channel
+resistance, the bias lines, the sink gate filters and the trim network.
 
 .. include:: model_table.rst
 
 The output noise density at code 0 is drawn below (model bench, tt,
-extracted core, whole run of 2026-12-24).
+extracted blocks, whole run of 2026-12-25).
 
 .. image:: noise_tt.png
 
@@ -411,54 +423,51 @@ extracted core, whole run of 2026-12-24).
 The specification's figure is taken in the arrangement of a strip, in which
 the section under test is driven by an identical preceding section and loaded
 by an identical section, all three on one vdd that carries the 20 mV tone.
-The supply currents of adjacent sections then largely cancel at f0 through
-(1 + H_bp), with H_bp about -0.92. A section with no such neighbour rejects
-far less, because node a follows vdd by design, so every vss-referenced
-admittance at a, b and out turns the tone into signal current. The figures
-below name their arrangement, all at code 0 and f0 over the five corners of
-the whole run of 2026-12-24 (`.ci/run`, extracted core, bias block and output
-mirror).
+The supply currents of adjacent sections then largely cancel at f0. A
+section with no such neighbour must hold its own supply current, because
+node a follows vdd by design, so every vss-referenced admittance at a, b and
+out turns the tone into signal current. Each sink whose drain follows vdd
+therefore takes its gate from its own filtered copy of nbias, the a sink
+matches the cancel sink, and a trim network at out (8 fF, and about 17 uS
+through 0.24 pF) sets what remains near half the current that 50 fF at in
+draws, in quadrature (design notes, section 9). The figures below name
+their arrangement, all at code 0 and f0 over the five corners of the whole
+run of 2026-12-25 (`make test`, extracted core, bias block and output
+mirror, estimated wire loads between them).
 
 =============================================================  ================  ==================================
 Arrangement                                                    Figure            Bench figure
 =============================================================  ================  ==================================
-Strip: tone on the shared vdd, preceding and load sections     46.5 to 64.0 dB   psrr_db (row supply_rejection)
-Strip: tone on the IP's own supply only, neighbours quiet      9.8 to 13.3 dB    psrr_ip_db (stretch row)
-One section, ideal current source at in                        23.0 to 29.0 dB   psrr_ideal_db (record)
-One section, current source with 50 fF from in to vss          29.2 to 37.4 dB   psrr_alone_db (row, missed)
-One section, current source with 50 fF from in to vdd          23.0 to 28.9 dB   psrr_alone_db (row, missed)
+Strip: tone on the shared vdd, preceding and load sections     47.4 to 65.6 dB   psrr_db (row supply_rejection)
+Strip: tone on the IP's own supply only, neighbours quiet      8.6 to 11.0 dB    psrr_ip_db (stretch row)
+One section, ideal current source at in                        31.9 to 34.0 dB   psrr_ideal_db (record)
+One section, current source with 50 fF from in to vss          32.8 to 37.7 dB   psrr_alone_db (row)
+One section, current source with 50 fF from in to vdd          31.9 to 34.0 dB   psrr_alone_db (row)
 =============================================================  ================  ==================================
 
-The row supply_rejection_alone is missed at every corner, by most at
-ss_cold, after three recorded attempts (design notes, section 7). Over the
-eight crossings (crossing run of 2026-12-24, extracted core, bias block
-and output mirror) one section gives 24.9 to 36.7 dB with 50 fF to vss,
-20.2 to 28.5 dB with 50 fF to vdd and 20.2 to 28.6 dB from the ideal
-source, least at sf_cold. A source
-capacitance to vss partly cancels the section's own supply current, and one
-to vdd draws almost none, because node a follows vdd. The record Supply
-rejection against the source (`make psrr-sources`) gives one section at tt
-and at the worst corner with 0 to 200 fF to either rail and with an
-identical preceding section on a quiet supply (2026-12-24, from the psrr
-runs of the whole run above). No swept source keeps 30 dB at both tt and
-ss_cold. The closest is 50 fF from in to vss (33.2 and 29.96 dB). Below
-25 fF or above 100 fF to vss, and with any capacitance to vdd alone, one of
-the two corners falls to 17.7 to 28.9 dB. The rule for the source that
-follows is:
+The row supply_rejection_alone is met at every corner, least 31.86 dB at
+ff_cold with 50 fF to vdd, and in every one of ten fixed-seed mismatch
+samples at tt and ff_cold (31.55 dB at least). Over the eight crossings
+(crossing run of 2026-12-25, same netlists) the worse of the two sources
+reads 30.42 dB (sf_cold) to 34.08 dB. The record Supply rejection against
+the source (`make psrr-sources`, 2026-12-25, from the psrr runs of the whole
+run above) gives one section at tt and at ff_cold, the corner of the least
+figure, with 0 to 200 fF to either rail and with an identical preceding
+section on a quiet supply. The balance is set for the estimated 20 fF of
+wire at out, and holds for about 5 fF more (design notes, section 9.7).
+The rule for the source that follows is:
 
-- Where a channel needs 30 dB of supply rejection, its first section must
-  be driven by an identical section on the same vdd (the strip arrangement,
-  46.5 dB or more). That section can serve as a buffer between the channel
-  and its source.
-- A section driven directly by another source keeps 29 to 33 dB at the
-  corners of CI only with about 50 fF from in to vss and nothing larger to
-  vdd (24.9 dB at sf_cold, a crossing), and 23 dB at ss_cold from an
-  ideal source.
-- An identical preceding section on a separate, quiet supply gives 18.0 to
-  20.1 dB, so the first section and its source must share the supply
+- A section driven directly by a current source keeps 30 dB at tt and
+  ff_cold with up to 50 fF from in to vss, and with up to 200 fF from in
+  to vdd. With 100 fF to vss it reads 24.7 dB at tt. Values between 50
+  and 100 fF were not swept.
+- A section driven by an identical section on the same vdd (the strip
+  arrangement) keeps 47.4 dB or more.
+- An identical preceding section on a separate, quiet supply gives 16.2 to
+  17.3 dB, so the first section and its source must share the supply
   branch, as the sections of a channel do.
 - A supply tone that reaches the IP but not its neighbours is rejected by
-  only 9.8 to 13.3 dB, so the IP and its neighbours must share one supply
+  only 8.6 to 11.0 dB, so the IP and its neighbours must share one supply
   branch.
 
 6.2 Band change
@@ -466,11 +475,13 @@ follows is:
 
 A band change is a mode change. The step bench moves the code pins from 0 to
 5 through 1 kOhm with 0.2 ns edges and no input. The output then moves by up
-to 158 uA about its new value, which the next section receives, and settles
-to within 0.2 uA (1% of a 20 uA step) 57.0 ns after the edge (tt,
-extracted blocks, whole run of 2026-12-24). Over the crossings it settles in 52 to 62 ns, with peaks of 133
-to 190 uA (crossing run of 2026-12-24). The datasheet states 100 ns, and the
-decoder's timing is set from it (section 7).
+to 160 uA about its new value, which the next section receives, and settles
+to within 0.2 uA (1% of a 20 uA step) 75.5 ns after the edge (tt,
+extracted blocks, whole run of 2026-12-25). Over the crossings it settles in
+50 to 72 ns, with peaks of 133 to 192 uA (crossing run of 2026-12-25),
+against 57.0 ns at tt before the sink gate filters (design notes, section
+9). The datasheet states 100 ns, and the decoder's timing is set from it
+(section 7).
 
 6.3 Reference current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -498,9 +509,10 @@ f0 moves by 20 to 27% for a 40% change of iref, while Q moves by less than
 ~~~~~~~~~~~~
 
 The startup bench ramps vdd from 0 in 1 us with iref and the code applied.
-The supply current is within 1% of its final value at most 0.66 us after the
-ramp's end at every corner (whole run of 2026-12-24, extracted blocks). The
-IP draws 1.66 mW at tt, idle.
+The supply current is within 1% of its final value at most 0.82 us after the
+ramp's end at every corner (whole run of 2026-12-25, extracted blocks), and
+at most 1.01 us at the crossings (fs_cold, where the sink gate filters are
+slowest; crossing run of 2026-12-25). The IP draws 1.75 mW at tt, idle.
 
 7. Decoder
 ----------
@@ -543,51 +555,55 @@ as listed below.
 =====================  =========================  ==================================  ===========================================================
 Item                   Published, 0.18 um         SKY130                              Reason
 =====================  =========================  ==================================  ===========================================================
-f0 over the bands      155 to 115 MHz             128.0 to 89.2 MHz at tt             the kit's slower devices at the current budget, top band held above 90 MHz at every corner
+f0 over the bands      155 to 115 MHz             128.2 to 89.2 MHz at tt             the kit's slower devices at the current budget, top band held above 90 MHz at every corner
 MF units               12/1 um, 1 to 6 per band   10/0.35 um, 2 to 16 per band        strong inversion at 250 uA, so gm_f spreads over the codes
 Input device (MP)      12/1 um                    120/1 um                            L=1 raises its threshold for headroom when hot
 Gate-source capacitor  150 fF                     1.8 pF                              CF is most of C_ab and sets f0 against mismatch
 C_a                    device gates               plus a 2 pF NMOS capacitor          Q at code 0 against THD
-Bias diodes            1/1 um                     W=8 L=2 reference, L=2 sinks        the reference's mismatch set most of the spread of f0
+Bias diodes            1/1 um                     W=8 L=1 reference, L=1 sinks        headroom of the sinks at node a's lowest level, 0.25 V
 Band select            device sizing only         switches, ties and drivers          unselected units fully off, gates between vdd and a
-Power                  1465 uW                    1.66 mW at tt                       sink branches of 250 and 2 x 300 uA, and the bias lines
+Power                  1465 uW                    1.75 mW at tt                       sink branches of 3 x 300 uA, the source into a, and the bias lines
 THD, 50 uA at f0       1.2% (155 MHz)             6.65% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
-f0 sigma, no trim      1.67 MHz (200 samples)     0.64% of f0 (30 samples, tt)        about 0.8 MHz at 128 MHz, as published in relative terms
+f0 sigma, no trim      1.67 MHz (200 samples)     1.45% of f0 (30 samples, tt)        about 1.9 MHz at 128 MHz, the L=1 mirrors' smaller gate area
 =====================  =========================  ==================================  ===========================================================
 
 The published design orders its bands from MF1 (155 MHz) to MF6 (115 MHz).
 In SKY130 the order is reversed (code 0 selects MF6, the highest band),
 because the tuning comes from gm at fixed current and not from gate
-capacitance. The SKY130 figures name the whole run of 2026-12-24 (extracted
-core) and the record THD against input amplitude.
+capacitance. The SKY130 figures name the whole run of 2026-12-25 (extracted
+blocks) and the record THD against input amplitude.
 
 9. Layout
 ---------
 
-The core is drawn by layout/core.py in 99.6 x 81.7 um (8135 um^2). The MF
+The core is drawn by layout/core.py in 99.6 x 104.1 um (10367 um^2). The MF
 bank, source switches, second driver stages, the current step's switch and
 the C_a capacitor sit in one deep n-well pocket whose p-well is node a, with
 its own taps and an n-well ring on vdd. CF lies over the pocket, with its
 bottom plate on a. MP and the b and a sinks form one row above the pocket,
-MP in n-well on vdd and the sinks in the grounded substrate. The MF units
-are one common-centroid row with a dummy at each end. The core passes the
+MP in n-well on vdd and the sinks in the grounded substrate. The a and b
+sinks are interleaved in two-finger units, symmetric about the row's centre,
+and their filter capacitors form one row along the top, each line between
+its own p-tap strip and the vss ring. The MF units are one common-centroid
+row with a dummy at each end. The core passes the
 kit's KLayout DRC deck, Magic's full rules and LVS in signoff/core.toml.
 
 .. image:: layout_core.png
 
-The bias block is drawn by layout/bias.py in 54.2 x 109.1 um (5912 um^2)
-and the output mirror by layout/outmirror.py in 30.1 x 28.3 um (853 um^2),
+The bias block is drawn by layout/bias.py in 46.2 x 85.4 um (3943 um^2)
+and the output mirror by layout/outmirror.py in 33.2 x 72.3 um (2400 um^2),
 from the device forms that the core uses (layout/devices.py). In the bias
-block the reference diode and its copy-cascode copy are W=8 L=2 fingers on
+block the reference diode and its copy-cascode copy are W=8 L=1 fingers on
 one diffusion with a shared source, the two smaller nbias copies (W=4 and
 W=6) sit beside them and a W=8 dummy closes each end. Equal W=2 units would
-have put these devices in another model bin than the W=10 L=2 sink fingers
-they feed, which raised every sink current by 13 to 21% (design notes,
-section 8.1). The W=32 PMOS pair of the ncasc line is interdigitated with
-dummies, and the bypass capacitors are the schematic's MOS capacitors,
-which take most of the block's area. Every port is labelled on metal. Each
-block passes both DRC decks, LVS and its own row (signoff/bias.toml and
-signoff/outmirror.toml).
+have put these devices in another model bin than the W=10 sink fingers
+they feed (design notes, section 8.1). The W=32 PMOS pair of the ncasc line
+is interdigitated with dummies, and the bypass capacitors of nbias and ncasc
+are the schematic's MOS capacitors. In the output mirror the source into a
+shares the copy's n-well, the cancel sink's filter capacitors lie under it,
+and the two trim MIM capacitors sit over the devices at the output corner.
+Every port is labelled on metal. Each block passes both DRC decks, LVS and
+its own row (signoff/bias.toml and signoff/outmirror.toml).
 
 .. image:: layout_blocks.png
 
@@ -608,19 +624,19 @@ sink copies it, so its error moves f0 by about 0.64% for each 1% (section
 6.3). Each section of a channel needs its own iref source.
 
 The code pins take full-swing CMOS levels on the IP's vdd. A change of code
-settles within 100 ns, during which the output moves by up to 190 uA about
+settles within 100 ns, during which the output moves by up to 192 uA about
 its new value. The next section receives that step, so the code of every
 section of a channel must change together, and the channel's output must be
 ignored for 100 ns.
 
 The output expects the input of an identical section (node a, 0.53 V at tt
-in the core block run), into which it carries an output DC error of -5.0 to
-+4.7 uA over the corners (dc bench, whole run of 2026-12-24, extracted).
+in the core block run), into which it carries an output DC error of -4.6 to
++5.1 uA over the corners (dc bench, whole run of 2026-12-25, extracted).
 The input expects the output of an identical section on the same vdd, or
 else a source that follows the rule of section 6.1. A different load must
 hold out near the same voltage and present an impedance at f0 well below that
-of the output itself (30 uS and 147 fF at tt, model bench), or the gain
-falls.
+of the output itself (66 uS and 158 fF at tt, model bench, whole run of
+2026-12-25), or the gain falls.
 
 A fourth-order channel of two identical sections on one supply is
 predicted by the model in the last table of section 5, at every corner of

@@ -400,3 +400,140 @@ mirror with the kit's models (not kept), on 2026-12-24.
    57 ns. At tt the bench took 148 s in place of 278 s (both beside a
    second run), and the fault still reads 176 ns for one code and no
    settling for the other.
+
+
+9. Supply rejection of one section in the drawn blocks
+------------------------------------------------------
+
+The candidate of section 7.4 was taken into the core, the bias block and
+the output mirror as attempt 4 (the record Supply rejection alone, attempt
+4). Figures in this section come from the psrr bench's single-section
+arrangement at code 0, from `signoff sim` runs of single benches on
+2026-12-24 and 2026-12-25 (named with their netlist), from the whole run and
+the crossing run of 2026-12-25 (extracted core, bias block and output mirror,
+top-level wire loads in place), and from splits on copies of the psrr
+bench's netlists with one change each, which are not kept. e0 is the
+section's own error for the 20 mV tone referred to its input, as in
+section 7.
+
+9.1 Filter lines as kit devices
+   With ideal 20 kOhm and 2 pF lines on the landing's extracted netlists
+   and the top-level wire loads added, the candidate of 7.4 gave 30.0 dB
+   at ss_cold without its 5 fF trim. A W=0.42 L=1.5 nfet with its gate on
+   vdd in place of the resistor lost 0.6 dB there. The line's capacitance
+   matters more than its resistance: the sink's gate-drain capacitance
+   carries node a's signal onto the gate, whose impedance at f0 is the
+   capacitor's, and 1 nF lines raised the peak gain at tt from 0.94 to
+   0.97. Four W=20 L=10 gate capacitors (about 6 pF) are used, so the
+   resistor only has to stay well above 0.2 kOhm. Filtering the b sink's
+   gate too lowered the imaginary part of e0 by about 0.2 uA at every
+   corner. One line shared by the a and b sinks lost about 5 dB, because
+   the a sink's drain then couples into the b sink's gate.
+
+9.2 Start-up through the filter resistors
+   With W=0.42 L=0.5 resistors the startup bench read 3.06 us at ss_cold
+   and 2.12 us at fs_hot against 2 us (schematic, 2026-12-25). The
+   resistor sits at the nbias level with its gate on vdd, so at 1.62 V
+   its overdrive is small: 16.8 kOhm at tt, 100.6 kOhm at ss_cold and
+   164.7 kOhm at fs_cold (margins bench, schematic), and the sink gates
+   settled with a 0.6 us time constant. A W=2 L=0.5 resistor gives 1.6 to
+   17.5 kOhm over the corners of CI and 26.8 kOhm at fs_cold. The nbias
+   bypass was cut from about 20 pF to about 5 pF at the same time,
+   because no sink gate shares the nbias line at f0 any more (removing 75%
+   of it moved the row by less than 0.1 dB on copies of the netlists).
+   Start-up now reads 0.49 to 0.82 us (whole run, extracted).
+
+9.3 Margin after drawing
+   The first drawn form (three filtered sinks, 4 fF trim) read 29.62 dB at
+   ff_cold with 50 fF to vdd, and 30.005 dB with the trim cut to 2 fF,
+   whose ten mismatch samples fell to 29.74 dB (`signoff sim` of the psrr
+   bench, extracted, 2026-12-25). e0 ran from +0.07 + j0.57 uA at ss_cold
+   to -0.38 + j0.50 uA at ff_cold. A spread of 0.45 uA in the real part
+   between the slow and fast cold corners leaves no capacitor trim that
+   holds both.
+
+9.4 Where the real part comes from
+   On copies of those netlists, 10 uS to vss moved e0 by -0.20 uA at a,
+   +0.21 uA at out and -0.22 + j0.47 uA at b, and 10 fF at b by
+   -0.35 - j0.16 uA, at every corner alike. With the bias block on a
+   quiet supply e0 moved by -0.37 - j1.42 uA at tt, so the ncasc and
+   pcasc lines, which follow vdd by design, carry much of the error. Every
+   nbias mirror widened 1.5 and 2 times at the same currents widened the
+   spread of the real part (to +0.28 and -0.33 uA at twice), so the
+   spread scales with the sinks' own admittance. The a sink (12.5 units)
+   and the cancel sink (15 units) sit at the same VDS, and their
+   admittances enter e0 with opposite signs. A 2.5-unit sink added at a
+   with an ideal 50 uA source narrowed the spread to 0.35 uA and lowered
+   the excess imaginary part at ss_cold and sf_cold by 0.27 uA.
+
+9.5 Balance of the real part
+   The a sink is now the cancel sink's twin (15 units), and a W=14 L=1
+   PMOS on the pcasc line feeds about 44 uA (2.3 units) into a, so MF
+   keeps its current. The in-phase part left over (-0.26 to -0.46 uA) is
+   taken out at out by an nfet to vss (W=0.42 L=7, gate on vdd) behind a
+   0.24 pF MIM, about 17 uS at tt, whose conductance grows from the slow
+   to the fast corners as that part does. The capacitor trim moved to
+   8 fF. The row now reads 31.86 to 37.66 dB over the corners of CI,
+   least at ff_cold with 50 fF to vdd, and its ten mismatch samples at tt
+   and ff_cold 31.55 dB at least (whole run).
+
+9.6 Crossings
+   Over the eight crossings the worse of the two sources reads 30.42 dB
+   (sf_cold, 50 fF to vdd) to 34.08 dB (ss_hot_caplow), in place of
+   20.17 dB at sf_cold before the change (crossing runs of 2026-12-24 and
+   2026-12-25). sf_cold keeps the least margin, because
+   node a sits lowest there (0.25 V) and the excess imaginary part of the
+   slow cold corners is largest. No crossing misses a binding row.
+
+9.7 Tolerance of the trim
+   The balance is set for the estimated 20 fF of wire at out. With more
+   capacitance from out to vss (psrr bench with out_extra, `signoff sim`,
+   extracted, 2026-12-25), the row reads 29.2 to 31.5 dB over the corners
+   of CI at +10 fF (missed at ss_cold and ff_cold) and 27.2 to 29.5 dB at
+   +20 fF, always with 50 fF from in to vdd. The trim therefore holds for
+   about 5 fF more at out, and the drawn macro, whose extraction replaces
+   the estimate, must set the 8 fF capacitor again.
+
+9.8 Locked rows before and after
+   The worst figure of every locked row over the corners of CI is given
+   below, before the change (whole run of 2026-12-24) and after it (whole
+   run of 2026-12-25), both extracted. No row is lost, and none moved
+   across its limit at the crossings (crossing runs of the same dates).
+
+   ================================  ==============  ==============  ===========================
+   Row                               Before          After           Crossings, before / after
+   ================================  ==============  ==============  ===========================
+   f0_top (MHz)                      107.5           108.1           110.0 / 110.4
+   f0_ratio                          1.411           1.415           1.411 / 1.412
+   f0_monotonic (%)                  4.95            5.02            not taken
+   f0_spread (sigma/mean)            0.0064          0.0145          not taken
+   thd_top (%)                       2.82            2.80            2.84 / 2.82
+   thd_bottom (%)                    1.97            1.94            1.95 / 1.92
+   supply_rejection (dB)             46.5            47.4            42.6 / 45.0
+   power at tt (mW)                  1.661           1.751           not taken
+   function (dB from 0 dB)           0.79            1.25            not taken
+   stability (ns)                    26.5            23.0            25.5 / 24.4
+   startup (us)                      0.66            0.82            0.66 / 1.01
+   model_agreement (%)               0.88            1.37            not taken
+   ================================  ==============  ==============  ===========================
+
+   The spread of f0 grew 2.3 times because the L=1 mirrors have half the gate
+   area of L=2 ones, and the source into a adds its own mismatch to MF's
+   current (the model's budget reads 1.05 to 1.27% at one sigma). The gain
+   error grew from the 6 pF on the a sink's gate (section 9.1) and the
+   trim network at out. Start-up is slowest at fs_cold, where the filter
+   resistors reach 26.8 kOhm. The least saturation margin is 0.067 V at
+   fs_hot (margins bench, schematic, crossing run of 2026-12-25), against
+   0.070 V before.
+
+9.9 Noise, power and area
+   Output noise at f0 and code 0 rose from 40.8 to 49.1 pA/sqrt(Hz) to
+   42.7 to 52.1 pA/sqrt(Hz) over the corners (.noise, whole runs of
+   2026-12-24 and 2026-12-25, extracted), because the matched sink and the
+   source into a add their channel noise at a. The model, with the source
+   added to its noise at a, reads 42.9 to 49.5 pA/sqrt(Hz), within 5.0%.
+   The filter resistors' noise is shorted by their 6 pF at f0. The source
+   into a costs about 0.09 mW at tt (1.75 mW in all). The core grew from
+   8135 to 10367 um^2 with the filter capacitors, the output mirror from
+   853 to 2400 um^2 with its filter and trim network, and the bias block
+   shrank from 5912 to 3943 um^2 with the smaller nbias bypass.

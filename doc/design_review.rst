@@ -9,7 +9,9 @@ The architecture was reviewed twice by reading and hand calculation, with no
 simulation, before the first circuit was written (sections 1 and 2). The
 first cut was then reviewed by running it beyond the corners of CI
 (section 3), and the changed plan was reviewed once more by a reviewer with
-its own netlist (section 4). Each finding is kept with its failing case, its
+its own netlist (section 4). The signed-off landing (section 5) and the
+landing with every analog block drawn (section 6) were read and run beyond
+CI. Each finding is kept with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Each figure names its run and its netlist.
 
@@ -378,3 +380,82 @@ bias block and the output mirror are simulated from their extracted layouts.
        signoff/pending.
      - signoff/core.toml, signoff/bias.toml and signoff/outmirror.toml in
        every run of CI.
+
+6. Review of the drawn landing's supply rejection
+-------------------------------------------------
+
+The landing with every analog block drawn was read as netlists, layout,
+benches and records, and run beyond CI. Its six findings are listed below
+with their fixes and the runs that cover them. Figures marked extracted come
+from the whole run of 2026-12-25 (`make test`, core, bias block and output
+mirror extracted, top-level wire loads in place) and from the crossing run of
+2026-12-25 (`make crossings`, same netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The row supply_rejection_alone listed three attempts as out of
+       reach while design notes section 7.4 showed a way to meet it.
+     - Wrong record
+     - The change of 7.4 was taken into the circuit as attempt 4 and
+       carried further: every sink gate filtered, the a sink matched to the
+       cancel sink with a PMOS source into a, and a trim of both parts at
+       out (design notes, section 9). The row is met at every corner of
+       CI, least 31.86 dB at ff_cold (extracted), so the out_of_reach list
+       and the pending line are gone.
+     - psrr bench in every run of CI; the record Supply rejection alone,
+       attempt 4.
+   * - 2
+     - A MOS filter resistor with its gate on vdd couples the supply into
+       the line that it filters.
+     - Design risk
+     - The resistor is a W=2 L=0.5 nfet with its gate on vdd, and each line
+       holds about 6 pF, so its 8 fF of gate is 0.13% of the line. The row
+       was judged with the kit's devices in place. A W=0.42 L=0.5 resistor
+       (1 fF of gate) read 0.5 dB better but 100 kOhm at ss_cold, which
+       broke start-up; a pfet with its gate on vss has no overdrive at the
+       nbias level. The resistance is 1.6 to 17.5 kOhm over the corners of
+       CI and 26.8 kOhm at fs_cold (margins bench, schematic), against
+       the line capacitor's 0.2 kOhm at f0.
+     - margins bench (filter_kohm) at every corner and crossing in
+       `make margins` and `make crossings`; startup bench in CI.
+   * - 3
+     - The crossings are the row's worst place.
+     - Missing run
+     - The change was run at the eight crossings. See the crossing record
+       for every figure; the least one-section figure is given in design
+       notes section 9.6.
+     - `make crossings` (crossing record, section 1).
+   * - 4
+     - A balance of two paths must hold under mismatch.
+     - Missing row
+     - New project row supply_rejection_alone_mismatch: ten fixed-seed
+       samples at tt and at ff_cold, every kit device varied, every sample
+       judged. Least 31.55 dB (ff_cold, sample 6, extracted), 0.31 dB under
+       the nominal figure.
+     - psrr bench with samples in every run of CI.
+   * - 5
+     - The wires between the drawn blocks carried no load once their
+       estimates went with the blocks' schematics.
+     - Model gap
+     - The top level carries estimated loads to vss on every net that joins
+       the drawn blocks: 10 fF on in, 20 fF on out, 40 fF on nbias, 15 fF
+       on ncasc and pcasc, 5 fF on each select line. The trim was set with
+       them in place, and its tolerance to more load at out is given in
+       design notes section 9.7.
+     - Every analog bench in CI; psrr bench with out_extra set.
+   * - 6
+     - Three scripts each parsed signoff's results table.
+     - Maintenance
+     - One reader and one list-table writer (doc/signoff_table.py) serve
+       the crossing record, the crossing summary and the results table,
+       with their own tests. A ragged or separator-less table now fails in
+       all three.
+     - tests/test_signoff_table.py and the three scripts' tests in CI.
