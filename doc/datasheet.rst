@@ -357,15 +357,15 @@ and 2).
 ------------
 
 THD at f0 rises in proportion to the input amplitude. The record THD against
-input amplitude (`make thd-sweep`, 2026-12-24, extracted core, tt and
+input amplitude (`make thd-sweep`, 2026-12-25, extracted blocks, tt and
 ff_cold) gives the figures below, with the worst of the two corners.
 
 ===============  ==========================  ==========================
 Amplitude, peak  THD, code 0 (tt / ff_cold)  THD, code 5 (tt / ff_cold)
 ===============  ==========================  ==========================
-5 uA             0.68 / 0.71%                0.45 / 0.49%
-20 uA            2.70 / 2.82%                1.82 / 1.97%
-50 uA            6.65 / 6.95%                4.53 / 4.90%
+5 uA             0.69 / 0.72%                0.46 / 0.50%
+20 uA            2.68 / 2.80%                1.79 / 1.94%
+50 uA            6.58 / 6.88%                4.45 / 4.81%
 ===============  ==========================  ==========================
 
 THD stays within 3% up to 20 uA at code 0 and up to 30 uA at code 5. The
@@ -479,28 +479,28 @@ to 160 uA about its new value, which the next section receives, and settles
 to within 0.2 uA (1% of a 20 uA step) 75.5 ns after the edge (tt,
 extracted blocks, whole run of 2026-12-25). Over the crossings it settles in
 50 to 72 ns, with peaks of 133 to 192 uA (crossing run of 2026-12-25),
-against 57.0 ns at tt before the sink gate filters (design notes, section
-9). The datasheet states 100 ns, and the decoder's timing is set from it
+against 57.0 ns at tt before the change of design notes section 9. The
+datasheet states 100 ns, and the decoder's timing is set from it
 (section 7).
 
 6.3 Reference current
 ~~~~~~~~~~~~~~~~~~~~~
 
 f0 follows iref, because every sink is a copy of it. The record Band against
-reference current (`make iref-sweep`, 2026-12-24, extracted core, tt) gives
+reference current (`make iref-sweep`, 2026-12-25, extracted blocks, tt) gives
 the figures below, with iref set in the section and both neighbours.
 
 =========  =========  =========  =========  =========  =========  =========
 iref       Code 0     Code 1     Code 2     Code 3     Code 4     Code 5
 =========  =========  =========  =========  =========  =========  =========
-16 uA      110.1      103.4      98.0       93.3       85.9       79.0
-20 uA      128.0      118.5      111.4      105.6      96.4       89.2
-24 uA      144.2      131.8      123.2      116.2      105.4      97.9
+16 uA      110.3      103.4      97.9       93.2       85.7       79.0
+20 uA      128.2      118.5      111.4      105.4      96.2       89.2
+24 uA      144.4      131.9      123.2      116.1      105.2      98.0
 =========  =========  =========  =========  =========  =========  =========
 
-f0 moves by 20 to 27% for a 40% change of iref, while Q moves by less than
-0.07 and the peak gain stays within 0.5 dB of 0 dB. The model's budget gives
-+3.2% of f0 for +5% of iref at tt (section 5). By that budget, an iref of
+f0 moves by 20 to 27% for a 40% change of iref, while Q moves by at most
+0.07 and the peak gain stays within 0.9 dB of 0 dB. The model's budget gives
++3.3% of f0 for +5% of iref at tt (section 5). By that budget, an iref of
 20 uA +-5% keeps the top band above 90 MHz at every corner of the whole run.
 
 .. image:: f0_iref.png
@@ -563,7 +563,7 @@ C_a                    device gates               plus a 2 pF NMOS capacitor    
 Bias diodes            1/1 um                     W=8 L=1 reference, L=1 sinks        headroom of the sinks at node a's lowest level, 0.25 V
 Band select            device sizing only         switches, ties and drivers          unselected units fully off, gates between vdd and a
 Power                  1465 uW                    1.75 mW at tt                       sink branches of 3 x 300 uA, the source into a, and the bias lines
-THD, 50 uA at f0       1.2% (155 MHz)             6.65% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
+THD, 50 uA at f0       1.2% (155 MHz)             6.58% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
 f0 sigma, no trim      1.67 MHz (200 samples)     1.45% of f0 (30 samples, tt)        about 1.9 MHz at 128 MHz, the L=1 mirrors' smaller gate area
 =====================  =========================  ==================================  ===========================================================
 
@@ -620,7 +620,7 @@ output node and the pcasc line into the core for a small gain.
 ---------------
 
 The reference must be a 20 uA current from the IP's vdd into iref. Every
-sink copies it, so its error moves f0 by about 0.64% for each 1% (section
+sink copies it, so its error moves f0 by about 0.66% for each 1% (section
 6.3). Each section of a channel needs its own iref source.
 
 The code pins take full-swing CMOS levels on the IP's vdd. A change of code

@@ -524,7 +524,9 @@ section 7.
    trim network at out. Start-up is slowest at fs_cold, where the filter
    resistors reach 26.8 kOhm. The least saturation margin is 0.067 V at
    fs_hot (margins bench, schematic, crossing run of 2026-12-25), against
-   0.070 V before.
+   0.070 V before. Of the stretch rows, band_step now reads 5.02% at
+   ff_cold and is met, while q_low fell from 1.41 to 1.36 (ss_hot,
+   code 5).
 
 9.9 Noise, power and area
    Output noise at f0 and code 0 rose from 40.8 to 49.1 pA/sqrt(Hz) to

@@ -429,9 +429,11 @@ mirror extracted, top-level wire loads in place) and from the crossing run of
    * - 3
      - The crossings are the row's worst place.
      - Missing run
-     - The change was run at the eight crossings. See the crossing record
-       for every figure; the least one-section figure is given in design
-       notes section 9.6.
+     - The change was run at the eight crossings. The worse of the two
+       sources reads 30.42 dB at least (sf_cold, extracted), in place of
+       20.17 dB, so no crossing misses the row and no project line is
+       needed (design notes, section 9.6). No binding row misses at any
+       crossing.
      - `make crossings` (crossing record, section 1).
    * - 4
      - A balance of two paths must hold under mismatch.
