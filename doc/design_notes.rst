@@ -539,3 +539,13 @@ section 7.
    8135 to 10367 um^2 with the filter capacitors, the output mirror from
    853 to 2400 um^2 with its filter and trim network, and the bias block
    shrank from 5912 to 3943 um^2 with the smaller nbias bypass.
+
+9.10 Crossing record with only stretch misses
+   Once supply_rejection_alone was met, six of the eight crossing runs
+   wrote "No table" in the crossing record. signoff sim exits 0 when the
+   only missed rows are stretch rows, and the record took any missed row
+   at exit 0 for a failed run. A table now stands at exit 0 when its only
+   misses are stretch rows, and at exit 1 only with a binding miss. The
+   crossing runs also skip mismatch samples (`--samples 0`), which had
+   doubled their time to 21.6 min, because the mismatch rows are judged
+   at the corners of CI.
