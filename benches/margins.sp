@@ -53,6 +53,10 @@ foreach code 0 4 5
       echo "filter_kohm = $&resistance"
       echo "  $device"
     end
+
+    * Conductance of the output trim's nfet, also at no DC current
+    let conductance = 1e6*@m.xfix.xdut.xout.xtrr.msky130_fd_pr__nfet_01v8[gds]
+    echo "trim_us = $&conductance"
   end
 end
 .endc

@@ -428,7 +428,7 @@ section with no such neighbour must hold its own supply current, because
 node a follows vdd by design, so every vss-referenced admittance at a, b and
 out turns the tone into signal current. Each sink whose drain follows vdd
 therefore takes its gate from its own filtered copy of nbias, the a sink
-matches the cancel sink, and a trim network at out (8 fF, and about 17 uS
+matches the cancel sink, and a trim network at out (8 fF, and about 15 uS
 through 0.24 pF) sets what remains near half the current that 50 fF at in
 draws, in quadrature (design notes, section 9). The figures below name
 their arrangement, all at code 0 and f0 over the five corners of the whole

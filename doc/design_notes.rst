@@ -471,8 +471,9 @@ section 7.
    PMOS on the pcasc line feeds about 44 uA (2.3 units) into a, so MF
    keeps its current. The in-phase part left over (-0.26 to -0.46 uA) is
    taken out at out by an nfet to vss (W=0.42 L=7, gate on vdd) behind a
-   0.24 pF MIM, about 17 uS at tt, whose conductance grows from the slow
-   to the fast corners as that part does. The capacitor trim moved to
+   0.24 pF MIM, whose conductance grows from the slow to the fast corners
+   as that part does (14.8 uS at tt, 14.0 uS at ss_cold and 23.3 uS at
+   ff_cold, margins bench, schematic). The capacitor trim moved to
    8 fF. The row now reads 31.86 to 37.66 dB over the corners of CI,
    least at ff_cold with 50 fF to vdd, and its ten mismatch samples at tt
    and ff_cold 31.55 dB at least (whole run).

@@ -17,7 +17,8 @@ drawn blocks and adds a balance of the real part. Its final form is:
 - The a sink made the cancel sink's twin (15 units), with a PMOS source
   of 2.3 units from the pcasc line into a, so that MF keeps its current.
 - A trim at out: 8 fF to vss (MIM), and an nfet to vss (W=0.42 L=7, gate
-  on vdd) behind a 0.24 pF MIM, about 17 uS at tt.
+  on vdd) behind a 0.24 pF MIM, 14.8 uS at tt and 9.1 to 23.3 uS over
+  the corners of CI (margins bench, schematic).
 - Estimated wire loads on the nets between the drawn blocks in the top
   level (10 fF on in, 20 fF on out, 40 fF on nbias, 15 fF on ncasc and
   pcasc, 5 fF on each select line, all to vss).

@@ -41,7 +41,8 @@ The top level (cells/biquad.spice) has the pins below.
 
 The table below is the one that `signoff run signoff/biquad.toml` writes for
 datasheets, copied by `make readme` from the last whole run (`make test` of
-2026-12-25). The core (MF bank, switches and drivers, CF,
+2026-12-25; `.ci/run` in a fresh clone with an empty HOME gave the same
+table). The core (MF bank, switches and drivers, CF,
 C_a, MP and the sinks) is simulated from its extracted layout in every row,
 in the section under test and in its preceding and load sections, and so
 are the bias block and the output mirror, joined by estimated wire loads in
