@@ -550,3 +550,10 @@ section 7.
    crossing runs also skip mismatch samples (`--samples 0`), which had
    doubled their time to 21.6 min, because the mismatch rows are judged
    at the corners of CI.
+
+9.11 Filter resistor over the tap strip
+   Widening the output mirror's filter resistor xrc from W=0.42 to W=2
+   shorted nbias to vss in LVS. The resistor was centred on the filter
+   bus, so its wider diffusion reached over the p-tap strip under the bus.
+   It is now drawn upward from the bus level, and the block keeps its LVS
+   match and zero DRC errors.

@@ -7,7 +7,7 @@ import math
 import klayout.db as db
 
 from devices import (BUS_GAP, BUS_H, ENDCAP, GRID, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build,
-                     centroid_order, cuts, fit, hbar, interleave, label, mos, nm, paired_row, shapes, tap, tap_ring,
+                     centroid_order, fit, hbar, interleave, label, mim, mos, nm, paired_row, shapes, tap, tap_ring,
                      track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
@@ -90,14 +90,6 @@ SEL_GAP       = 0.9          # first-stage NMOS to PMOS, holds the sel pad
 def pocket_tap(x1, y1, x2, y2):
     """A p-tap strip inside the pocket, on node a."""
     tap("p", x1, y1, x2, y2)
-
-
-def mim(x, y, side, margin, top_margin):
-    """cap_mim_m3_1 of side x side, met3 bottom plate and met4 top plate."""
-    box("capm", x, y, x + side, y + side)
-    box("m3", x - margin, y - margin, x + side + margin, y + side + top_margin)
-    cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, size=0.2, pitch=0.4)
-    box("m4", x, y, x + side, y + side)
 
 
 # ------------------------------------------------------------------------------

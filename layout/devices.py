@@ -248,6 +248,15 @@ def tap(kind, x1, y1, x2, y2, contacts=True):
         cuts("licon", x1 + TAP_INSET, y1 + TAP_INSET, x2 - TAP_INSET, y2 - TAP_INSET)
         cuts("mcon", x1 + TAP_INSET, y1 + TAP_INSET, x2 - TAP_INSET, y2 - TAP_INSET)
 
+def mim(x, y, side, margin, top_margin=None):
+    """cap_mim_m3_1 of side x side, met4 top plate on a met3 bottom plate that
+    overhangs it by margin (top_margin on the upper edge, margin if not given)."""
+    top_margin = margin if top_margin is None else top_margin
+    box("capm", x, y, x + side, y + side)
+    box("m3", x - margin, y - margin, x + side + margin, y + side + top_margin)
+    cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, size=0.2, pitch=0.4)
+    box("m4", x, y, x + side, y + side)
+
 def tap_ring(kind, x1, y1, x2, y2):
     """A ring of tap strips whose outer edge is the given box."""
     tap(kind, x1, y1, x2, y1 + TAP)

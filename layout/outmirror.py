@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 import klayout.db as db
 
-from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, cuts, hbar, label, mos, paired_row, shapes, tap,
+from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, hbar, label, mim, mos, paired_row, shapes, tap,
                      tap_ring, track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
@@ -56,14 +56,6 @@ TRIM_CLEAR    = 1.4          # capm to the out pad on met3, 1.34 in Magic's rule
 MIM_GAP       = 1.7          # capm to capm of xtrim and xtrc, 1.64 in Magic's rules
 PLATE_VIA     = 0.3          # trim via2 centre to xtrc's capm, 0.2 in Magic's rules
 TRIM_RES_GAP  = 0.5          # xrc gate bus to xtrr diffusion
-
-
-def mim(x, y, side):
-    """cap_mim_m3_1 of side x side, met3 bottom plate and met4 top plate."""
-    box("capm", x, y, x + side, y + side)
-    box("m3", x - TRIM_MARGIN, y - TRIM_MARGIN, x + side + TRIM_MARGIN, y + side + TRIM_MARGIN)
-    cuts("via3", x + 0.14, y + 0.14, x + side - 0.14, y + side - 0.14, size=0.2, pitch=0.4)
-    box("m4", x, y, x + side, y + side)
 
 
 def draw():
@@ -197,10 +189,10 @@ def draw():
     via2(trim_x, trim_y)
 
     coupling_x = trim_x + PLATE_VIA
-    mim(coupling_x, trim_top - TRIM_CAP_SIDE, TRIM_CAP_SIDE)
+    mim(coupling_x, trim_top - TRIM_CAP_SIDE, TRIM_CAP_SIDE, TRIM_MARGIN)
 
     trim_x1 = coupling_x - MIM_GAP - TRIM_SIDE
-    mim(trim_x1, trim_top - TRIM_SIDE, TRIM_SIDE)
+    mim(trim_x1, trim_top - TRIM_SIDE, TRIM_SIDE, TRIM_MARGIN)
     plate_x = trim_x1 + TRIM_SIDE / 2
     vbar("m3", plate_x, trim_top, sink_tracks["vss"] + 0.25, 0.5)
     via2(plate_x, sink_tracks["vss"])
