@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 import klayout.db as db
 
-from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, hbar, interleave, label, mos, shapes, tap,
-                     tap_ring, track, tracks, vbar, via1, via2)
+from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, hbar, interleave, label, mos, ring_strip,
+                     shapes, tap_ring, track, tracks, vbar, via1, via2)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -246,8 +246,7 @@ def draw():
     tap_ring("p", ox1, oy1, ox2, oy2)
     label("m1", "vss", ox1 + TAP / 2, (oy1 + oy2) / 2)
     for y in strips:
-        tap("p", ox1 + TAP, y, ox2 - TAP, y + TAP)
-        box("m1", ox1 + 0.06, y + 0.06, ox2 - 0.06, y + TAP - 0.06)
+        ring_strip("p", ox1, ox2, y)
     for device, i in vss_columns:
         device.strip(i, oy1 + TAP / 2)
 

@@ -7,8 +7,8 @@ import math
 import klayout.db as db
 
 from devices import (BUS_GAP, BUS_H, ENDCAP, GRID, KINDS, POLY_SPACE, SD, STRIP, TAP, TRACK, box, build,
-                     centroid_order, fit, hbar, interleave, label, mim, mos, nm, paired_row, shapes, tap, tap_ring,
-                     track, tracks, vbar, via1, via2, via3)
+                     centroid_order, fit, hbar, interleave, label, mim, mos, nm, paired_row, ring_strip, shapes,
+                     tap, tap_ring, track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -503,8 +503,7 @@ def draw():
     mirror.strip(1, oy1 + TAP / 2)
 
     # filter capacitors between their own tap strip and the ring
-    tap("p", ox1 + TAP, cap_strip, ox2 - TAP, cap_strip + TAP)
-    box("m1", ox1 + 0.06, cap_strip + 0.06, ox2 - 0.06, cap_strip + TAP - 0.06)
+    ring_strip("p", ox1, ox2, cap_strip)
     for i in range(len(caps.columns)):
         caps.strip(i, oy2 - TAP / 2)
 

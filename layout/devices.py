@@ -267,6 +267,13 @@ def tap_ring(kind, x1, y1, x2, y2):
         cuts("mcon", x + TAP_INSET, y1 + TAP + 0.2, x + TAP - TAP_INSET, y2 - TAP - 0.2)
 
 
+def ring_strip(kind, x1, x2, y):
+    """A tap strip from y across a tap ring whose outer edges are x1 and x2,
+    its m1 joined to the ring's."""
+    tap(kind, x1 + TAP, y, x2 - TAP, y + TAP)
+    box("m1", x1 + 0.06, y + 0.06, x2 - 0.06, y + TAP - 0.06)
+
+
 # ------------------------------------------------------------------------------
 # Placement helpers
 # ------------------------------------------------------------------------------

@@ -94,6 +94,12 @@ class Mirrors:
         """MF's current over iref: the a sink less the source into a."""
         return self.ratio(self.sink_a) - self.source_ratio()
 
+    def source_gm(self, gm_copy: float) -> float:
+        """Transconductance of the source into a, scaled from the copy's by
+        current, both PMOS in saturation. The copy carries the cancel sink's
+        current."""
+        return gm_copy * self.source_ratio() / self.ratio(self.cancel)
+
 
 # ------------------------------------------------------------------------------
 # Cases of the block run
@@ -376,9 +382,7 @@ def mismatch_terms(mirrors: Mirrors, gm_over_i: float, slopes: dict,
     sink_b = sigma_current(mirrors.sink_b, drawn=True) * IREF * mirrors.ratio(mirrors.sink_b)
     cancel = sigma_current(mirrors.cancel, drawn=False) * IREF * mirrors.ratio(mirrors.cancel)
     copy = section.gm_c * biquad.sigma_vt("pfet", mirrors.copy["w"], mirrors.copy["l"])
-    # the source's gm scaled from the copy's, both PMOS in saturation
-    source_gm = section.gm_c * mirrors.source_ratio() / mirrors.ratio(mirrors.cancel)
-    source = source_gm * biquad.sigma_vt("pfet", mirrors.source["w"], mirrors.source["l"])
+    source = mirrors.source_gm(section.gm_c) * biquad.sigma_vt("pfet", mirrors.source["w"], mirrors.source["l"])
     capacitor = biquad.sigma_mim(mirrors.capacitor["w"], mirrors.capacitor["l"])
     return {
         "reference": slopes["iref"] * reference,
@@ -477,7 +481,7 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
     sinks = biquad.Sinks(a=gm_over_i * IREF * mirrors.ratio(mirrors.sink_a),
                          b=gm_over_i * IREF * mirrors.ratio(mirrors.sink_b),
                          cancel=gm_over_i * IREF * mirrors.ratio(mirrors.cancel),
-                         source=section.gm_c * mirrors.source_ratio() / mirrors.ratio(mirrors.cancel))
+                         source=mirrors.source_gm(section.gm_c))
     strip = biquad.Fixture.strip(section)
     model_density = biquad.output_noise(strip, sinks, temp, noise_freq)
     at_f0 = float(np.exp(np.interp(np.log(measured[0].f0), np.log(noise_freq), np.log(density))))

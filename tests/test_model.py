@@ -421,6 +421,11 @@ def test_mf_current_is_the_a_sink_less_the_source(tmp_path):
     assert mirrors.mf_ratio() == pytest.approx(15.0 - 14 / 6)
 
 
+def test_source_gm_scales_the_copys_by_current(tmp_path):
+    mirrors = bench.Mirrors.from_cells(write_cells(tmp_path))
+    assert mirrors.source_gm(3e-3) == pytest.approx(3e-3 * (14 / 6) / 15.0)
+
+
 def test_cells_without_the_source_fail(tmp_path):
     with pytest.raises(ValueError):
         bench.Mirrors.from_cells(write_cells(tmp_path, source=False))
