@@ -414,6 +414,30 @@ extracted blocks, whole run of 2026-12-25).
 
 .. image:: noise_tt.png
 
+The channel (cells/channel.spice) has its own model bench
+(model/channel_bench.py, bench model of signoff/channel.toml). It takes one
+section from the block runs of the model bench at codes 0 and 5 and places it
+four times in a chain, as the channel's fixture does: a preceding section,
+the two sections of the channel and a load. The balance capacitor sits on
+mid, sized from the cell with the kit's MIM area and perimeter values at the
+corner (26.8 fF at typical, 31.0 fF high, 22.5 fF low). The noise sources of
+the section model are placed in all four sections. The row model_agreement
+of signoff/channel.toml holds the error of the channel's top-band f0 to 5%.
+The figures below come from `signoff sim signoff/channel.toml model` at three
+corners, on the extracted core, bias block and output mirror.
+
+==============================================  ===============  ===============  ===============
+Figure (model / transistors)                    tt               ss_hot           ff_cold
+==============================================  ===============  ===============  ===============
+f0, code 0 (MHz)                                130.6 / 129.1    110.2 / 108.9    152.7 / 151.0
+f0 error, code 0 (%)                            1.14             1.21             1.11
+f0, code 5 (MHz)                                90.6 / 89.8      75.9 / 75.3      107.7 / 106.8
+Peak gain, code 0 (dB)                          -1.36 / -1.33    -1.97 / -1.94    -1.03 / -1.00
+-3 dB bandwidth, code 0 (MHz)                   38.9 / 38.3      35.3 / 34.7      43.2 / 42.5
+Output noise at f0, code 0 (pA/rtHz)            57.3 / 59.8      54.3 / 56.9      58.7 / 60.7
+Output noise over the -3 dB band, code 0 (nA)   324 / 335        293 / 305        349 / 358
+==============================================  ===============  ===============  ===============
+
 6. Supply, band change, reference current and start-up
 -------------------------------------------------------
 

@@ -224,11 +224,11 @@ def block_deck(header: str, netlist: str, cases: list[Case], vdd: float, temp: f
             f"{control}.endc\n.end\n")
 
 
-FILTER_CIRCUIT = """\
+FIXTURE_CIRCUIT = """\
 .param code=0
-vsupply vdd    0      {vdd}
+vsupply vdd    0      {{vdd}}
 vip     vdd    vdd_ip 0
-xfix    in     out    load vdd vdd_ip 0 fixture
+xfix    in     out    load vdd vdd_ip 0 {fixture}
 vout    out    load   0
 iin     0      in     dc 0 ac 1
 
@@ -237,24 +237,35 @@ hsense  sense  0      vout 1
 """
 
 
-def filter_deck(header: str, netlist: str) -> str:
+def fixture_deck(header: str, netlist: str, title: str, includes: list[Path],
+                 fixture: str, prefix: str) -> str:
+    """ac at the filter codes and .noise at code 0 of one fixture, whose
+    output current is read in vout."""
     lines = []
     for code in FILTER_CODES:
         lines += [f"* code {code}", f"alterparam code = {code}", "reset",
-                  "destroy all", "op", f"wrdata filter{code}_op i(vout)",
+                  "destroy all", "op", f"wrdata {prefix}{code}_op i(vout)",
                   "destroy all", f"ac {sweep(FILTER_SWEEP)}",
                   "let magnitude = abs(i(vout))",
-                  f"wrdata filter{code}_ac magnitude"]
+                  f"wrdata {prefix}{code}_ac magnitude"]
         if code == 0:
             # default matrix solver, because KLU breaks .noise
             lines += ["destroy all", f"noise v(sense) iin {sweep(NOISE_SWEEP)}",
-                      "setplot noise1", "wrdata filter0_noise onoise_spectrum"]
+                      "setplot noise1", f"wrdata {prefix}0_noise onoise_spectrum"]
         lines.append("")
     control = "\n".join(lines)
-    return (f"model filter runs\n.include {header}\n.include {netlist}\n"
-            f".include {CELLS / 'biquad.spice'}\n.include {ROOT / 'benches' / 'fixture.spice'}\n\n"
-            f"{FILTER_CIRCUIT}\n.control\nset num_threads=1\nset wr_singlescale\n"
+    included = "".join(f".include {path}\n" for path in includes)
+    circuit = FIXTURE_CIRCUIT.format(fixture=fixture)
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f"{included}\n"
+            f"{circuit}\n.control\nset num_threads=1\nset wr_singlescale\n"
             f"set wr_vecnames\n\n{control}.endc\n.end\n")
+
+
+def filter_deck(header: str, netlist: str) -> str:
+    return fixture_deck(header, netlist, "model filter runs",
+                        [CELLS / "biquad.spice", ROOT / "benches" / "fixture.spice"],
+                        "fixture", "filter")
 
 
 # ------------------------------------------------------------------------------
@@ -354,9 +365,22 @@ def read_block_run(folder: Path, name: str) -> BlockRun:
                     v_nbias=float(op["v(nbias)"][0]), table=biquad.Table(freq, y))
 
 
-def transistor_band(folder: Path, code: int) -> biquad.Band:
-    data = read_wrdata(folder / f"filter{code}_ac", ["magnitude"])
+def transistor_band(folder: Path, code: int, prefix: str = "filter") -> biquad.Band:
+    data = read_wrdata(folder / f"{prefix}{code}_ac", ["magnitude"])
     return biquad.measure(data["scale"], data["magnitude"])
+
+
+def transistor_noise(folder: Path, prefix: str = "filter") -> tuple[np.ndarray, np.ndarray]:
+    """Frequencies and output noise density of the .noise run at code 0."""
+    data = read_wrdata(folder / f"{prefix}0_noise", ["onoise_spectrum"])
+    return data["scale"], data["onoise_spectrum"]
+
+
+def density_at(freq, density, at: float) -> float:
+    """Noise density at one frequency, interpolated in log-log."""
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at / 1e6:.1f} MHz is outside the noise sweep")
+    return float(np.exp(np.interp(np.log(at), np.log(freq), np.log(density))))
 
 
 # ------------------------------------------------------------------------------
@@ -392,6 +416,19 @@ def mismatch_terms(mirrors: Mirrors, gm_over_i: float, slopes: dict,
         # CF taken as all of C_ab, an upper bound
         "capacitor": sensitivity_c_ab * capacitor,
     }
+
+
+def nbias_gm_over_i(runs: dict) -> float:
+    """gm/I of the nbias diode, from the iref steps, which the sinks share."""
+    return (math.log((1 + STEP) / (1 - STEP))
+            / (runs["iref_up"].v_nbias - runs["iref_down"].v_nbias))
+
+
+def noise_sinks(mirrors: Mirrors, gm_over_i: float, section: biquad.Section) -> biquad.Sinks:
+    return biquad.Sinks(a=gm_over_i * IREF * mirrors.ratio(mirrors.sink_a),
+                        b=gm_over_i * IREF * mirrors.ratio(mirrors.sink_b),
+                        cancel=gm_over_i * IREF * mirrors.ratio(mirrors.cancel),
+                        source=mirrors.source_gm(section.gm_c))
 
 
 def step_share(runs: dict, nominal: biquad.Section, f0: float, up: str, down: str) -> float:
@@ -457,8 +494,7 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
     slopes = {"iref": iref_share / span,
               "mf_current": step_share(runs, section, f0, "mf_up", "mf_down") / step_a,
               "mp_current": step_share(runs, section, f0, "mp_up", "mp_down") / step_b}
-    gm_over_i = (math.log((1 + STEP) / (1 - STEP))
-                 / (runs["iref_up"].v_nbias - runs["iref_down"].v_nbias))
+    gm_over_i = nbias_gm_over_i(runs)
     mismatch = mismatch_terms(mirrors, gm_over_i, slopes, section, slopes_named["c_ab"])
     mismatch_total = biquad.root_sum_square(mismatch.values())
     budget = {"mismatch": mismatch_total, "iref": iref_share,
@@ -476,15 +512,11 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
                 ("cascade_bw_mhz", (cascade.high - cascade.low) / 1e6)]
 
     # noise at code 0
-    noise = read_wrdata(folder / "filter0_noise", ["onoise_spectrum"])
-    noise_freq, density = noise["scale"], noise["onoise_spectrum"]
-    sinks = biquad.Sinks(a=gm_over_i * IREF * mirrors.ratio(mirrors.sink_a),
-                         b=gm_over_i * IREF * mirrors.ratio(mirrors.sink_b),
-                         cancel=gm_over_i * IREF * mirrors.ratio(mirrors.cancel),
-                         source=mirrors.source_gm(section.gm_c))
+    noise_freq, density = transistor_noise(folder)
+    sinks = noise_sinks(mirrors, gm_over_i, section)
     strip = biquad.Fixture.strip(section)
     model_density = biquad.output_noise(strip, sinks, temp, noise_freq)
-    at_f0 = float(np.exp(np.interp(np.log(measured[0].f0), np.log(noise_freq), np.log(density))))
+    at_f0 = density_at(noise_freq, density, measured[0].f0)
     model_at_f0 = float(biquad.output_noise(strip, sinks, temp, bands[0].f0)[0])
     fine = np.geomspace(noise_freq[0], noise_freq[-1], 4001)
     figures += [

@@ -6,7 +6,9 @@
 A section is the core with its output mirror, seen as a three-port (a, b, out)
 whose admittance is G + sC. The core's named elements follow the design
 document: MF (gate b, source a), MP (gate a, drain b), C_a, C_ab, C_b and the
-transcapacitance C_t = c12 - c21 of the two-port.
+transcapacitance C_t = c12 - c21 of the two-port. Sections are joined in a
+chain, each one's out port on the next one's node a, for the section's
+fixture and for the channel of two sections.
 """
 
 from dataclasses import dataclass, replace
@@ -131,6 +133,56 @@ def natural(section: Section) -> tuple[float, float]:
 
 
 # ------------------------------------------------------------------------------
+# Chain of sections
+# ------------------------------------------------------------------------------
+# Each section's out port is the next section's node a, and the last section's
+# out sits on a held node. Section k has node a at 2k and node b at 2k + 1, so
+# its out port is node 2k + 2. A shunt is a capacitance from a node to vss.
+
+
+@dataclass(frozen=True)
+class Chain:
+    sections: tuple
+    shunts: tuple = ()   # (node, farads)
+
+    @property
+    def size(self) -> int:
+        return 2 * len(self.sections)
+
+    def ports(self, index: int) -> tuple:
+        """Nodes of a section's ports a, b and out, None where out is held."""
+        a = 2 * index
+        out = a + 2 if index < len(self.sections) - 1 else None
+        return a, a + 1, out
+
+    def matrix(self, freq) -> np.ndarray:
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        total = np.zeros((freq.size, self.size, self.size), dtype=complex)
+        for index, section in enumerate(self.sections):
+            y = section.admittance(freq)
+            nodes = self.ports(index)
+            for i, row in enumerate(nodes):
+                for j, column in enumerate(nodes):
+                    if row is not None and column is not None:
+                        total[:, row, column] += y[:, i, j]
+        for node, capacitance in self.shunts:
+            total[:, node, node] += 2j * np.pi * freq * capacitance
+        return total
+
+    def output(self, freq, node: int, index: int) -> np.ndarray:
+        """Current that leaves one section's out port for a unit current
+        into one node."""
+        if not 0 <= index < len(self.sections) - 1:
+            raise ValueError(f"section {index} has no out port inside the chain")
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        drive = np.zeros((freq.size, self.size, 1), dtype=complex)
+        drive[:, node, 0] = 1.0
+        volts = np.linalg.solve(self.matrix(freq), drive)[:, :, 0]
+        y_out = self.sections[index].admittance(freq)[:, 2, :]
+        return -np.einsum("nk,nk->n", y_out, volts[:, list(self.ports(index))])
+
+
+# ------------------------------------------------------------------------------
 # Fixture
 # ------------------------------------------------------------------------------
 # The section under test is driven by an identical source section, whose out
@@ -140,7 +192,6 @@ def natural(section: Section) -> tuple[float, float]:
 
 NODE_A = 2
 NODE_OUT = 4
-PORTS = {"source": (0, 1, 2), "dut": (2, 3, 4), "load": (4, 5, None)}
 
 
 @dataclass(frozen=True)
@@ -153,29 +204,59 @@ class Fixture:
     def strip(cls, section: Section) -> "Fixture":
         return cls(dut=section, source=section, load=section)
 
+    @property
+    def chain(self) -> Chain:
+        return Chain((self.source, self.dut, self.load))
+
     def matrix(self, freq) -> np.ndarray:
-        freq = np.atleast_1d(np.asarray(freq, dtype=float))
-        total = np.zeros((freq.size, 6, 6), dtype=complex)
-        for role, nodes in PORTS.items():
-            y = getattr(self, role).admittance(freq)
-            for i, row in enumerate(nodes):
-                for j, column in enumerate(nodes):
-                    if row is not None and column is not None:
-                        total[:, row, column] += y[:, i, j]
-        return total
+        return self.chain.matrix(freq)
 
     def output(self, freq, node: int) -> np.ndarray:
         """Output current for a unit current into one node."""
-        freq = np.atleast_1d(np.asarray(freq, dtype=float))
-        drive = np.zeros((freq.size, 6, 1), dtype=complex)
-        drive[:, node, 0] = 1.0
-        volts = np.linalg.solve(self.matrix(freq), drive)[:, :, 0]
-        y_out = self.dut.admittance(freq)[:, 2, :]
-        return -np.einsum("nk,nk->n", y_out, volts[:, list(PORTS["dut"])])
+        return self.chain.output(freq, node, 1)
 
     def response(self, freq) -> np.ndarray:
         """Output current over input current, H(j w)."""
         return self.output(freq, NODE_A)
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+# Two sections in cascade between a source section and a load section, as in
+# the channel's fixture. Node order: source a, source b, in, first b, mid,
+# second b, out, load b. The balance capacitor sits from mid to vss.
+
+CHANNEL_IN = 2
+CHANNEL_MID = 4
+
+
+@dataclass(frozen=True)
+class Channel:
+    first: Section
+    second: Section
+    source: Section
+    load: Section
+    balance: float = 0.0   # F, mid to vss
+
+    @classmethod
+    def strip(cls, section: Section, balance: float = 0.0) -> "Channel":
+        return cls(first=section, second=section, source=section, load=section,
+                   balance=balance)
+
+    @property
+    def chain(self) -> Chain:
+        return Chain((self.source, self.first, self.second, self.load),
+                     shunts=((CHANNEL_MID, self.balance),))
+
+    def output(self, freq, node: int) -> np.ndarray:
+        """Current out of the second section's out port for a unit current
+        into one node."""
+        return self.chain.output(freq, node, 2)
+
+    def response(self, freq) -> np.ndarray:
+        """Output current over the input current into in."""
+        return self.output(freq, CHANNEL_IN)
 
 
 # ------------------------------------------------------------------------------
@@ -280,6 +361,10 @@ def cascade_band(fixture: Fixture) -> Band:
     return band_of(lambda f: fixture.response(f) ** 2)
 
 
+def channel_band(channel: Channel) -> Band:
+    return band_of(channel.response)
+
+
 # ------------------------------------------------------------------------------
 # Elements over frequency
 # ------------------------------------------------------------------------------
@@ -317,9 +402,9 @@ class Table:
         return Section.from_admittance(g_at + 2j * np.pi * freq * c_at, freq)
 
 
-def solve_f0(table: Table, start: float = 150e6, tolerance: float = 1e-6,
-             iterations: int = 40) -> tuple[Band, Section]:
-    """Band of the strip with every element taken at the strip's own f0.
+def settle(table: Table, band_of_section, start: float = 150e6,
+           tolerance: float = 1e-6, iterations: int = 40) -> tuple[Band, Section]:
+    """Band with every element taken at the band's own f0.
 
     The real parts of the two-port rise with frequency (channel resistance
     in series with gate capacitance), so the elements are read at the
@@ -328,11 +413,25 @@ def solve_f0(table: Table, start: float = 150e6, tolerance: float = 1e-6,
     freq = start
     for _ in range(iterations):
         section = table.section(freq)
-        band = fixture_band(Fixture.strip(section))
+        band = band_of_section(section)
         if abs(band.f0 / freq - 1) < tolerance:
             return band, section
         freq = band.f0
     raise RuntimeError("model f0 did not settle")
+
+
+def solve_f0(table: Table, start: float = 150e6, tolerance: float = 1e-6,
+             iterations: int = 40) -> tuple[Band, Section]:
+    """Band of the strip, elements at its f0."""
+    return settle(table, lambda section: fixture_band(Fixture.strip(section)),
+                  start, tolerance, iterations)
+
+
+def solve_channel(table: Table, balance: float = 0.0, start: float = 150e6,
+                  tolerance: float = 1e-6, iterations: int = 40) -> tuple[Band, Section]:
+    """Band of the channel of identical sections, elements at its f0."""
+    return settle(table, lambda section: channel_band(Channel.strip(section, balance)),
+                  start, tolerance, iterations)
 
 
 # ------------------------------------------------------------------------------
@@ -432,6 +531,38 @@ def sigma_mim(width: float, length: float) -> float:
 
 
 # ------------------------------------------------------------------------------
+# MIM capacitance
+# ------------------------------------------------------------------------------
+# sky130_fd_pr__cap_mim_m3_1 of the kit's ngspice models: each side drawn plus
+# m3_dw + tol_m3, then camimc per area and cpmimc per perimeter. Values from
+# $PDK_ROOT/sky130A/libs.tech/ngspice, m3_dw in sky130_fd_pr__model__r+c.model.spice,
+# tol_m3 in r+c/res_*__cap_*.spice and camimc, cpmimc in r+c/res_*__cap_*__lin.spice
+# (res_typical__cap_typical, res_high__cap_high, res_low__cap_low). The
+# continuous models that signoff simulates give within 1% of these.
+
+MIM_EDGE = -0.025        # um, m3_dw
+
+MIM_CORNERS = {
+    #         camimc F/um^2  cpmimc F/um   tol_m3 um
+    "typ":   (2.000e-15,     0.19e-15,     0.0),
+    "high":  (2.231e-15,     0.35e-15,    -0.0455),
+    "low":   (1.778e-15,     0.03e-15,     0.0455),
+}
+
+
+def mim_capacitance(width: float, length: float, corner: str = "typ") -> float:
+    """Capacitance (F) of one cap_mim_m3_1, sizes drawn in um."""
+    if width <= 0 or length <= 0:
+        raise ValueError("capacitor sizes must be positive")
+    if corner not in MIM_CORNERS:
+        raise ValueError(f"no MIM values for capacitance corner {corner!r}")
+    area, perimeter, tolerance = MIM_CORNERS[corner]
+    w = width + MIM_EDGE + tolerance
+    l = length + MIM_EDGE + tolerance
+    return area * w * l + perimeter * 2 * (w + l)
+
+
+# ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
 
@@ -460,24 +591,37 @@ def source_densities(section: Section, sinks: Sinks, temp_c: float,
     }
 
 
+def chain_noise(chain: Chain, index: int, sinks: Sinks, temp_c: float, freq,
+                gamma_n: float = GAMMA_NFET, gamma_p: float = GAMMA_PFET) -> np.ndarray:
+    """Noise density (A/sqrt(Hz)) of the current out of one section's out
+    port, from the sources of every section in the chain. The last section's
+    out port sits on a held node, so its own sources there are left out."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    total = np.zeros(freq.size)
+    for position, section in enumerate(chain.sections):
+        densities = source_densities(section, sinks, temp_c, gamma_n, gamma_p)
+        for port, node in zip(("a", "b", "out"), chain.ports(position)):
+            if node is None:
+                continue
+            # a current delivered by the measured out port is part of the output
+            direct = 1.0 if (port == "out" and position == index) else 0.0
+            transfer = chain.output(freq, node, index) + direct
+            total += np.abs(transfer) ** 2 * densities[port]
+    return np.sqrt(total)
+
+
 def output_noise(fixture: Fixture, sinks: Sinks, temp_c: float, freq,
                  gamma_n: float = GAMMA_NFET, gamma_p: float = GAMMA_PFET) -> np.ndarray:
     """Output current noise density (A/sqrt(Hz)) of the strip, from the
-    sources of all three sections. The load's out port sits on a held node."""
-    freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    total = np.zeros(freq.size)
-    placements = [
-        ("source", "a", 0, 0.0), ("source", "b", 1, 0.0), ("source", "out", 2, 0.0),
-        ("dut", "a", 2, 0.0), ("dut", "b", 3, 0.0), ("dut", "out", 4, 1.0),
-        ("load", "a", 4, 0.0), ("load", "b", 5, 0.0),
-    ]
-    for role, port, node, direct in placements:
-        section = getattr(fixture, role)
-        density = source_densities(section, sinks, temp_c, gamma_n, gamma_p)[port]
-        # a current delivered by the section's own out port is part of the output
-        transfer = fixture.output(freq, node) + direct
-        total += np.abs(transfer) ** 2 * density
-    return np.sqrt(total)
+    sources of all three sections."""
+    return chain_noise(fixture.chain, 1, sinks, temp_c, freq, gamma_n, gamma_p)
+
+
+def channel_noise(channel: Channel, sinks: Sinks, temp_c: float, freq,
+                  gamma_n: float = GAMMA_NFET, gamma_p: float = GAMMA_PFET) -> np.ndarray:
+    """Output current noise density (A/sqrt(Hz)) of the channel, from the
+    sources of all four sections. The balance capacitor is noiseless."""
+    return chain_noise(channel.chain, 2, sinks, temp_c, freq, gamma_n, gamma_p)
 
 
 def band_noise(freq, density, low: float, high: float, points: int = 4001) -> float:
