@@ -7,8 +7,10 @@ PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
+CHANNEL_AC_LOG := build/signoff/channel.sim.ac/spec/ac/tt/run.log
+STAGGER_LOG    := build/signoff/channel.sim.stagger/spec/stagger/tt/run.log
 
-.PHONY: all filter decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
+.PHONY: all filter channel channel-stagger decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -19,6 +21,17 @@ filter:
 	$(SIGNOFF) sim signoff/biquad.toml ac --corner tt
 	@echo
 	@grep '^code ' $(AC_LOG)
+
+# Fourth-order channel at typical, and its staggered tuning for the record
+channel:
+	$(SIGNOFF) sim signoff/channel.toml ac --corner tt
+	@echo
+	@grep '^code ' $(CHANNEL_AC_LOG)
+
+channel-stagger:
+	$(SIGNOFF) sim signoff/channel.toml stagger --corner tt
+	@echo
+	@grep '^stagger ' $(STAGGER_LOG)
 
 # ------------------------------------------------------------------------------
 # Decoder
@@ -112,12 +125,14 @@ test: signoff core-run pytest
 # Both read the last whole run (RUN) and the crossing run; the curves need
 # matplotlib.
 RUN          ?= build/signoff/biquad/spec
+CHANNEL_RUN  ?= build/signoff/channel/spec
 RUN_NAME     ?= whole run of $(shell date +%F)
 CROSSING_RUN ?= crossing run of $(shell date +%F)
 
 # Copies the table of the last whole run into README.md and the datasheet
 readme:
 	$(PYTHON) doc/readme_table.py $(RUN)/table.md README.md doc/datasheet.rst
+	$(PYTHON) doc/readme_table.py --name "channel results" $(CHANNEL_RUN)/table.md README.md doc/datasheet.rst
 
 datasheet: readme
 	$(PYTHON) doc/corner_table.py $(RUN) "$(RUN_NAME)" doc/f0_corners.rst doc/f0_corners.png
@@ -125,6 +140,10 @@ datasheet: readme
 	$(PYTHON) doc/plot_noise.py $(RUN)/model/tt/noise_density.csv "Output noise at code 0, tt, extracted core, $(RUN_NAME)" doc/noise_tt.png
 	$(PYTHON) doc/model_table.py $(RUN) "$(RUN_NAME)" doc/model_table.rst
 	$(PYTHON) doc/crossing_summary.py build/crossings "$(CROSSING_RUN)" doc/crossing_summary.rst
+	$(PYTHON) doc/channel_table.py $(CHANNEL_RUN) "$(RUN_NAME)" doc/channel_bands.rst
+	$(PYTHON) doc/plot_response.py $(CHANNEL_RUN)/ac/tt "Channel response at tt, extracted blocks, $(RUN_NAME)" doc/channel_response_tt.png
+	$(PYTHON) doc/plot_noise.py $(CHANNEL_RUN)/model/tt/noise_density.csv "Channel output noise at code 0, tt, extracted blocks, $(RUN_NAME)" doc/channel_noise_tt.png
+	$(PYTHON) doc/model_table.py --channel $(CHANNEL_RUN) "$(RUN_NAME)" doc/channel_model_table.rst
 
 # Response of codes 0 to 5 at typical from a run of the ac bench alone
 plot: filter

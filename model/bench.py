@@ -147,7 +147,7 @@ def sweep(spec: tuple) -> str:
 
 
 BLOCK_CIRCUIT = """\
-vdd     vdd    0      dc {{vdd}}
+vdd     vdd    0      dc {vdd}  
 iref    vdd    nbias  dc 20u
 iinja   0      a      dc 0
 iinjb   0      b      dc 0

@@ -241,9 +241,9 @@ def test_noise_sources_by_hand():
     sinks = biquad.Sinks(a=2.5e-3, b=3e-3, cancel=3e-3)
     four_kt = 4 * 1.380649e-23 * 300.15
     densities = biquad.source_densities(HAND, sinks, 27.0, gamma_n=2.0, gamma_p=1.0)
-    assert densities["a"] == pytest.approx(four_kt * 2 * 6.5e-3)
-    assert densities["b"] == pytest.approx(four_kt * (2e-3 + 2 * 3e-3))
-    assert densities["out"] == pytest.approx(four_kt * (2e-3 + 2 * 3e-3))
+    assert densities["a"] == pytest.approx(four_kt * 2 * 6.5e-3, rel=1e-9, abs=0)
+    assert densities["b"] == pytest.approx(four_kt * (2e-3 + 2 * 3e-3), rel=1e-9, abs=0)
+    assert densities["out"] == pytest.approx(four_kt * (2e-3 + 2 * 3e-3), rel=1e-9, abs=0)
 
 
 def test_source_into_a_noise_by_hand():
@@ -253,8 +253,8 @@ def test_source_into_a_noise_by_hand():
     four_kt = 4 * 1.380649e-23 * 300.15
     before = biquad.source_densities(HAND, quiet, 27.0, gamma_n=2.0, gamma_p=1.0)
     after = biquad.source_densities(HAND, loud, 27.0, gamma_n=2.0, gamma_p=1.5)
-    assert after["a"] - before["a"] == pytest.approx(four_kt * 1.5 * 0.4e-3)
-    assert after["out"] == pytest.approx(four_kt * (1.5 * 2e-3 + 2 * 3e-3))
+    assert after["a"] - before["a"] == pytest.approx(four_kt * 1.5 * 0.4e-3, rel=1e-9, abs=0)
+    assert after["out"] == pytest.approx(four_kt * (1.5 * 2e-3 + 2 * 3e-3), rel=1e-9, abs=0)
 
 
 def test_out_port_noise_reaches_the_output_directly():
@@ -264,7 +264,7 @@ def test_out_port_noise_reaches_the_output_directly():
     fixture = biquad.Fixture(dut=quiet_core, source=QUIET, load=SHORT)
     noise = biquad.output_noise(fixture, sinks, 27.0, 1e8, gamma_n=0.0, gamma_p=1.0)
     expected = math.sqrt(4 * 1.380649e-23 * 300.15 * quiet_core.gm_c)
-    assert noise[0] == pytest.approx(expected, rel=1e-3)
+    assert noise[0] == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_band_noise_of_a_flat_density():

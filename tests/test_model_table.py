@@ -74,3 +74,46 @@ def test_garbled_figure_fails(value):
 def test_no_logs_fail(tmp_path):
     with pytest.raises(model_table.LogError):
         model_table.read_corners(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Channel's model bench
+# ------------------------------------------------------------------------------
+CHANNEL_CASE = ROOT / "tests" / "cases" / "channel_model_tt.log"
+
+
+def test_channel_log():
+    figures = model_table.parse_figures(CHANNEL_CASE.read_text(), model_table.CHANNEL_GROUPS)
+    assert figures["channel_model_f0_mhz"] == pytest.approx(130.565)
+    assert figures["channel_f0_mhz"] == pytest.approx(129.09)
+    assert figures["f0_error_pct"] == pytest.approx(1.14288)
+    assert figures["channel_model_bw_mhz"] == pytest.approx(38.8878)
+
+
+def test_channel_table_is_written(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    folder.joinpath("command.log").write_text(CHANNEL_CASE.read_text())
+    output = tmp_path / "channel.rst"
+    assert model_table.main(["model_table.py", "--channel", str(tmp_path / "spec"), "run",
+                             str(output)]) == 0
+    text = output.read_text()
+    assert "channel's model bench" in text
+    assert "largest error of the top-band f0 is 1.14% at tt" in text
+    assert "     - 38.3" in text
+
+
+def test_section_log_is_not_a_channel_log():
+    with pytest.raises(model_table.LogError):
+        model_table.parse_figures(CASE.read_text(), model_table.CHANNEL_GROUPS)
+
+
+def test_channel_missing_figure_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    text = "\n".join(line for line in CHANNEL_CASE.read_text().splitlines()
+                     if not line.startswith("channel_bw_mhz"))
+    folder.joinpath("command.log").write_text(text)
+    assert model_table.main(["model_table.py", "--channel", str(tmp_path / "spec"), "run",
+                             str(tmp_path / "channel.rst")]) == 1
+    assert not (tmp_path / "channel.rst").exists()
