@@ -7,7 +7,9 @@ outmirror: copy current against a bench MP at the same gate voltage
 * the next section's input sits. The block's vdd current is the copy's plus
 * that of xsrc, whose drain is the only DC path out of the block's a pin. That
 * pin is fed through vsrc, and the copy's current is the vdd current less the
-* current in vsrc. The gates of xrc and xtrr on vdd draw no DC current.
+* current in vsrc. The gates of xrc and xtrr on vdd draw no DC current. The
+* copy has 13 of MP's fingers against MP's 12, so its error is taken against
+* 13/12 of the bench MP's current.
 
 .param vsd_mp=0.55
 
@@ -49,7 +51,8 @@ op
 let i_src = i(vsrc)
 let i_copy = i(vblock) - i_src
 let i_mp = i(vmp)
-let error = 100*(i_copy - i_mp)/i_mp
+let ratio = 13/12
+let error = 100*(i_copy - ratio*i_mp)/(ratio*i_mp)
 let vsd = v(vdd) - v(b)
 let ua_copy = i_copy*1e6
 let ua_mp = i_mp*1e6

@@ -233,9 +233,14 @@ def mos(kind, x, y, w, l, columns, gates, bus="top", pads=None):
 
 def paired_row(rail, drain, gate, fingers, dummies):
     """Columns and gate nets of a row of finger pairs whose sources share the
-    rail, with `dummies` dummy gates on the rail at each end."""
-    columns = [rail] * (1 + dummies) + [drain, rail] * (fingers // 2) + [rail] * dummies
-    gates = ["dummy"] * dummies + [gate] * (fingers // 2 * 2) + ["dummy"] * dummies
+    rail, with `dummies` dummy gates at each end. An odd row ends on a drain
+    column, and the dummies at that end sit on the drain net."""
+    columns = [rail] * (1 + dummies) + [drain, rail] * (fingers // 2)
+    if fingers % 2:
+        columns += [drain] * (1 + dummies)
+    else:
+        columns += [rail] * dummies
+    gates = ["dummy"] * dummies + [gate] * fingers + ["dummy"] * dummies
     return columns, gates
 
 

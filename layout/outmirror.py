@@ -10,17 +10,18 @@ from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, hbar, label, mim, m
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
-# The copy and the cancel sink are drawn as MP and the b sink of the core are,
-# so that each takes the same model bin and the same share of diffusion.
+# The copy and the cancel sink use the fingers of MP and of the b sink, so that
+# each takes the same model bin. Each has one finger more than its twin, so the
+# output carries 13/12 of MP's signal current.
 
-TRIM_SIDE     = 2            # xtrim, capm side, retuned after extraction
+TRIM_SIDE     = 1.9          # xtrim, capm side, retuned after extraction
 TRIM_CAP_SIDE = 11           # xtrc, capm side
 TRIM_RES_W    = 0.42         # xtrr
 TRIM_RES_L    = 7
 
-COPY_W        = 120          # xcp, as MP
+COPY_W        = 130          # xcp, MP's fingers and one more
 COPY_L        = 1
-COPY_FINGERS  = 12           # even
+COPY_FINGERS  = 13
 COPY_DUMMIES  = 1            # dummy fingers at each end
 
 CASC_W        = 100          # xcc
@@ -31,9 +32,9 @@ SRC_W         = 14           # xsrc
 SRC_L         = 1
 SRC_FINGERS   = 2
 
-SINK_W        = 120          # xcs, as the b sink
+SINK_W        = 130          # xcs, the b sink's fingers and one more
 SINK_L        = 1
-SINK_FINGERS  = 12           # even
+SINK_FINGERS  = 13
 
 FILTER_R_W    = 2            # xrc
 FILTER_R_L    = 0.5
@@ -59,7 +60,7 @@ TRIM_RES_GAP  = 0.5          # xrc gate bus to xtrr diffusion
 
 
 def draw():
-    assert COPY_FINGERS % 2 == 0 and CASC_FINGERS % 2 == 0 and SINK_FINGERS % 2 == 0 and SRC_FINGERS % 2 == 0
+    assert CASC_FINGERS % 2 == 0 and SRC_FINGERS % 2 == 0
     assert SRC_W / SRC_FINGERS <= COPY_W / COPY_FINGERS, "xsrc fits the row height"
     assert abs(COPY_W / COPY_FINGERS - CASC_W / CASC_FINGERS) < 1e-9, "copy and cascode share one row height"
     assert FILTER_CAP_W % (FILTER_FINGER * FILTER_ROW) == 0, "filter rows are full"
@@ -67,7 +68,7 @@ def draw():
     # ------------------------------------------------------------------
     # Cancel sink, gate bus below it
     # ------------------------------------------------------------------
-    sink_columns = ["vss"] + ["out", "vss"] * (SINK_FINGERS // 2)
+    sink_columns = ["vss"] + ["out", "vss"] * (SINK_FINGERS // 2) + ["out"] * (SINK_FINGERS % 2)
     sink = mos("n", 0, 0, SINK_W / SINK_FINGERS, SINK_L, sink_columns, ["nbias_c"] * SINK_FINGERS, bus="bottom")
     sink_tracks = tracks(["vss", "out"], sink.top + 0.55)
     sink.to_tracks(sink_tracks, offset=0.18)
