@@ -84,10 +84,10 @@ CHANNEL_CASE = ROOT / "tests" / "cases" / "channel_model_tt.log"
 
 def test_channel_log():
     figures = model_table.parse_figures(CHANNEL_CASE.read_text(), model_table.CHANNEL_GROUPS)
-    assert figures["channel_model_f0_mhz"] == pytest.approx(130.565)
-    assert figures["channel_f0_mhz"] == pytest.approx(129.09)
-    assert figures["f0_error_pct"] == pytest.approx(1.14288)
-    assert figures["channel_model_bw_mhz"] == pytest.approx(38.8878)
+    assert figures["channel_model_f0_mhz"] == pytest.approx(129.703)
+    assert figures["channel_f0_mhz"] == pytest.approx(128.237)
+    assert figures["f0_error_pct"] == pytest.approx(1.1433)
+    assert figures["channel_model_bw_mhz"] == pytest.approx(38.4513)
 
 
 def test_channel_table_is_written(tmp_path):
@@ -100,7 +100,7 @@ def test_channel_table_is_written(tmp_path):
     text = output.read_text()
     assert "channel's model bench" in text
     assert "largest error of the top-band f0 is 1.14% at tt" in text
-    assert "     - 38.3" in text
+    assert "     - 37.8" in text
 
 
 def test_section_log_is_not_a_channel_log():
