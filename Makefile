@@ -10,7 +10,7 @@ AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 CHANNEL_AC_LOG := build/signoff/channel.sim.ac/spec/ac/tt/run.log
 STAGGER_LOG    := build/signoff/channel.sim.stagger/spec/stagger/tt/run.log
 
-.PHONY: all filter channel channel-stagger decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
+.PHONY: all filter channel channel-crossings channel-stagger decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -27,6 +27,12 @@ channel:
 	$(SIGNOFF) sim signoff/channel.toml ac --corner tt
 	@echo
 	@grep '^code ' $(CHANNEL_AC_LOG)
+
+# The channel's short benches at every crossing, judged by its rows
+CROSSING_NAMES = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in tomllib.load(open('benches/crossing_corners.toml', 'rb'))['corner']))")
+
+channel-crossings: layout
+	$(SIGNOFF) sim benches/channel_crossings.toml ac select dc psrr --corner $(CROSSING_NAMES)
 
 channel-stagger:
 	$(SIGNOFF) sim signoff/channel.toml stagger --corner tt

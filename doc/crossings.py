@@ -22,6 +22,7 @@ import signoff_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
+CROSSINGS = "benches/crossing_corners.toml"
 CI_CONFIGS = ["signoff/biquad.limits.toml", "signoff/biquad.toml"]
 BENCHES = ["ac", "dc", "thd", "psrr", "step", "startup"]
 MARGIN_BENCH = "margins"
@@ -104,7 +105,7 @@ def section(title: str, text: str, error: str, keep: list[str]) -> tuple[str, bo
 
 
 def main() -> int:
-    crossings = corners_of(ROOT / CONFIG)
+    crossings = corners_of(ROOT / CROSSINGS)
     ci_corners = [corner for path in CI_CONFIGS for corner in corners_of(ROOT / path)]
     if not crossings or not ci_corners:
         print("crossings: no corners found", file=sys.stderr)

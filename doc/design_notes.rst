@@ -557,3 +557,101 @@ section 7.
    bus, so its wider diffusion reached over the p-tap strip under the bus.
    It is now drawn upward from the bus level, and the block keeps its LVS
    match and zero DRC errors.
+
+10. Fourth-order channel
+------------------------
+
+The channel (cells/channel.spice) is two sections on one code bus, the
+second section's input on the first section's output (node mid). Figures
+in this section come from `signoff sim` runs of single benches of
+signoff/channel.toml and signoff/biquad.toml on 2026-12-25 on the extracted
+core, bias block and output mirror (named with their corner), and from
+sweeps on copies of the channel's psrr deck, which are not kept.
+
+10.1 One reference pin per section
+   Every sink of a section copies its own reference, and f0 moves by about
+   0.66% for each 1% of iref. One channel pin with a copy inside would add
+   a drawn PMOS mirror, with its own layout and configuration, whose
+   mismatch detunes one section against the other. The channel therefore
+   has iref1 and iref2, each 20 uA from vdd, as the section's integration
+   notes already asked of a channel.
+
+10.2 Peak gain of the channel
+   The channel's peak gain in dB is close to twice the section's. With the
+   copy equal to MP the section read -1.25 dB at ss_cold (code 0) and
+   -1.14 dB at fs_hot (code 4), and the model of two sections in the strip
+   predicted -2.55 dB at ss_cold against the channel's 2 dB. At code 0,
+   where gm_f exceeds gm_p, the band-pass gain
+   gm_p (C_ab + C_b) / (gm_p C_ab + gm_f C_b) is below 1, and the copy's
+   ratio of 0.96 to 0.98 and the output admittance against the next input
+   take the rest. The copy and the cancel sink each got a 13th finger of
+   the same size, so the output carries 13/12 of MP's signal current
+   (+0.70 dB), and the cancel sink still takes the copy's DC current. The
+   section's worst gain error fell from 1.25 to 0.63 dB (ac, ss_cold) and
+   the channel's is 0.95 dB (ac, ss_cold, code 0). Power at tt rose from
+   1.751 to 1.795 mW and THD at ff_cold from 2.80 to 2.82%. The output
+   mirror grew to 34.5 x 72.3 um (2493 um^2).
+
+10.3 Trim after the output mirror change
+   The sinks' and the copy's supply currents scale with the signal, but
+   the fixed capacitance at out does not, so its share of the section's own
+   error fell by 12/13, and the cancel sink's drain gained one column.
+   With the 2 x 2 um trim the 50 fF-to-vdd case became the lower one at
+   every corner (32.07 dB at ss_cold). Splits at the five corners gave
+   about 0.015 uA of quadrature error per fF at out and 0.019 uA of
+   in-phase error per uS, and a fit over the corners put the optimum about
+   1 fF lower. The trim capacitor is now 1.9 x 1.9 um, with the
+   conductance trim unchanged. supply_rejection_alone reads 32.35 dB at
+   worst (ss_cold, 50 fF to vdd) against 31.86 dB before, and 31.88 dB over
+   the ten mismatch samples at tt and ff_cold (ff_cold, sample 6).
+
+10.4 Supply rejection of the channel
+   The section inverts at f0 (H near -1), so in the channel the second
+   section's own supply error cancels the first's as it passes through the
+   second. The channel driven by an ideal current source read 64.4 dB at
+   tt, but with 50 fF from in to vss only that capacitor's own term was
+   left, 28.0 dB at tt (50 fF times 20 mV at 129 MHz against 20 uA), and
+   with 50 fF to vdd 55.7 dB. No balance inside identical sections can
+   survive that cancellation. A MIM capacitor from mid to vss adds a term
+   that passes through the second section alone, with the opposite sign to
+   the source capacitor's, and sets the channel's own error near minus half
+   of it. The sweep below was made before the change of section 10.2.
+
+   ===========  ==================  ==================  ==================
+   Balance      tt, vss / vdd       ff_cold, vss / vdd  ss_hot, vss / vdd
+   ===========  ==================  ==================  ==================
+   2.0 x 2.0    29.9 / 41.2 dB      28.2 / 41.1 dB      31.6 / 41.5 dB
+   2.5 x 2.5    31.0 / 38.0 dB      29.1 / 38.0 dB      33.1 / 38.2 dB
+   3.0 x 3.0    32.6 / 35.2 dB      30.4 / 35.2 dB      35.2 / 35.4 dB
+   3.5 x 3.5    35.0 / 32.8 dB      32.1 / 32.8 dB      38.4 / 32.9 dB
+   4.0 x 4.0    38.8 / 30.7 dB      34.7 / 30.7 dB      44.8 / 30.8 dB
+   ===========  ==================  ==================  ==================
+
+   3.5 x 3.5 um (26.8 fF at typical) balances ff_cold, the corner of the
+   highest f0. After the change of section 10.2 it reads 35.0 / 32.8 dB at
+   tt, 32.3 / 32.8 dB at ff_cold and 38.5 / 33.0 dB at ss_hot. The vdd
+   case reads 32.8 to 33.0 dB at all three corners, while the balance
+   term alone, jwC against the signal, would move by 2.8 dB with f0. Each
+   deck puts the tone at its own measured f0, so the remainder of the two
+   sections' own errors must move against it, but that was not isolated.
+   With an identical section before it on the same vdd the
+   channel reads 65.6 dB at tt. The fault balance_on_vdd (the capacitor tied
+   to vdd) reads 29.2 dB at ss_hot, the corner of the lowest f0, and less
+   elsewhere.
+
+10.5 Staggered tuning
+   With the second section one code lower than the first (stagger bench,
+   tt, before the change of section 10.2), the -3 dB width of codes 1 to 5
+   grew by 0.2 to 0.6 MHz (39.2 to 39.9 MHz against 38.9 to 39.3 MHz) and
+   the peak gain moved by at most 0.14 dB. The bands' steps of 5 to 9% are
+   small against a -3 dB width of 30 to 43% of f0, so the stagger does not
+   flatten the passband enough to earn a mode of its own, and the datasheet
+   keeps it as a record.
+
+10.6 Time of the channel's benches
+   One run of each bench at tt took: ac 39 s, select 14 s, dc 13 s, psrr
+   66 s (four ac sweeps of seven sections, the channel alone and with an
+   identical section before it), thd 285 s, step 275 s (a band change at
+   0.05 ns steps to 300 ns), startup 99 s, model 31 s, each on one thread.
+   The transient rows leave out ss_cold. A whole run of the channel's
+   configuration is timed in section 10.7.

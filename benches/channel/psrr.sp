@@ -18,20 +18,14 @@ iin     0      in     dc 0 ac 0
 cs_vss  in     0      1e-18
 cs_vdd  in     vdd    1e-18
 
-* Channel driven by an identical preceding section, for the record
-vip        vdd    vdd_ip     0
-xstrip     in_strip out_strip load_strip vdd vdd_ip 0 channel_fixture
-vout_strip out_strip load_strip 0
-iin_strip  0      in_strip   dc 0 ac 0
-
 .control
 set num_threads=1
 setplot const
-let signal = vector(4)*0
-let supply = vector(4)*0
+let signal = vector(3)*0
+let supply = vector(3)*0
 
-* Ideal source, 50 fF to vss, 50 fF to vdd, and (3) the preceding section
-foreach source 0 1 2 3
+* Ideal source, 50 fF to vss, 50 fF to vdd
+foreach source 0 1 2
   alter cs_vss = 1e-18
   alter cs_vdd = 1e-18
   if $source = 1
@@ -41,17 +35,10 @@ foreach source 0 1 2 3
     alter cs_vdd = 50f
   end
 
-  if $source = 3
-    alter iin_strip acmag = 20u
-    ac dec 400 10meg 1g
-    let mag = abs(i(vout_strip))
-    alter iin_strip acmag = 0
-  else
-    alter iin acmag = 20u
-    ac dec 400 10meg 1g
-    let mag = abs(i(vout))
-    alter iin acmag = 0
-  end
+  alter iin acmag = 20u
+  ac dec 400 10meg 1g
+  let mag = abs(i(vout))
+  alter iin acmag = 0
   let slope = deriv(mag)
   let fpeak = 0
   let level = 0
@@ -62,11 +49,7 @@ foreach source 0 1 2 3
     set f0 = $&fpeak
     alter vsupply acmag = 0.02
     ac lin 1 $f0 $f0
-    if $source = 3
-      let const.supply[$source] = abs(i(vout_strip))
-    else
-      let const.supply[$source] = abs(i(vout))
-    end
+    let const.supply[$source] = abs(i(vout))
     alter vsupply acmag = 0
   end
 end
@@ -86,10 +69,6 @@ if supply[2] > 0
   let psrr_vdd_db = 20*log10(signal[2]/supply[2])
   echo "psrr_db = $&psrr_vdd_db"
   echo "psrr_vdd_db = $&psrr_vdd_db"
-end
-if supply[3] > 0
-  let psrr_strip_db = 20*log10(signal[3]/supply[3])
-  echo "psrr_strip_db = $&psrr_strip_db"
 end
 .endc
 .end

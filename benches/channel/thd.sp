@@ -32,12 +32,14 @@ foreach code 0 5
   meas ac fpeak when slope=0 fall=1
   let period = 1/fpeak
   let step = period/200
-  let stop = 40*period
+  let stop = 24*period
   set f0 = $&fpeak
   set tstep = $&step
   set tstop = $&stop
 
-  * Forty periods, the last one analysed
+  * Twenty-four periods, the last one analysed. The input has no DC part, so
+  * the operating point holds from the start and only the resonance rings in,
+  * which decays within a few periods.
   alterparam fsig = $f0
   reset
   tran $tstep $tstop 0 $tstep
