@@ -15,8 +15,9 @@ and source dominates C_ab. A 3-bit code selects the band at a fixed bias
 current, so tuning comes from the gm of the selected MF. While band 1 is
 selected, a current step of about 60 uA from vdd into the input node lowers
 MF1's current, which keeps MP out of triode when hot and separates band 1
-from band 2. The output is a cascoded copy of MP's drain current, balanced by
-a sink identical to the b sink. Every sink whose drain follows the supply
+from band 2. The output is a cascoded copy of 13/12 of MP's drain current,
+balanced by a sink of 13/12 of the b sink, so that two sections in cascade
+keep their peak gain near 0 dB (section 11). Every sink whose drain follows the supply
 takes its gate from its own low-passed copy of the nbias line, and a small
 trim network at the output balances the section's own supply current, so one
 section keeps 30 dB of supply rejection by itself (section 6.1). The circuit
@@ -87,12 +88,12 @@ bench at tt on the extracted blocks, in the whole run of 2026-12-25.
 =====  ===========  ==============  ===========
 Code   Selected     MF units        f0 at tt
 =====  ===========  ==============  ===========
-0      MF6          16              128.2 MHz
-1      MF5          6               118.5 MHz
-2      MF4          4               111.4 MHz
-3      MF3          3               105.4 MHz
-4      MF2          2                96.2 MHz
-5      MF1          2 and the step   89.2 MHz
+0      MF6          16              127.3 MHz
+1      MF5          6               117.6 MHz
+2      MF4          4               110.5 MHz
+3      MF3          3               104.6 MHz
+4      MF2          2                95.4 MHz
+5      MF1          2 and the step   88.4 MHz
 6, 7   MF1          2 and the step  as code 5
 =====  ===========  ==============  ===========
 
@@ -130,83 +131,83 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - Status
    * - top-band f0 (code 0), extracted core
      - at least 90
-     - 108.13
+     - 107.38
      - MHz
      - ss_hot
-     - 108.13
-     - 149.96
+     - 107.38
+     - 148.76
      - met on the schematic
    * - f0 of code 0 over f0 of code 5
      - at least 1.25
-     - 1.4145
+     - 1.4156
      - 
      - ff_cold
-     - 1.4145
-     - 1.4479
+     - 1.4156
+     - 1.4491
      - met on the schematic
    * - smallest fall of f0 from one code to the next, codes 0 to 5
      - at least 0.1
-     - 5.015
+     - 5.0252
      - %
      - ff_cold
-     - 5.015
-     - 9.0961
+     - 5.0252
+     - 9.1122
      - met on the schematic
    * - top-band f0 sigma over mean, no trim, mismatch at typical
      - at most 0.02
-     - 0.014536
+     - 0.014756
      - 
      - tt, sigma/mean of 30 samples
-     - 0.014536
-     - 0.014536
+     - 0.014756
+     - 0.014756
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 0
      - at most 3
-     - 2.801
+     - 2.8231
      - %
      - ff_cold
-     - 2.539
-     - 2.801
+     - 2.5479
+     - 2.8231
      - met on the schematic
    * - THD at f0, 20 uA peak input, code 5
      - at most 3
-     - 1.9408
+     - 1.9576
      - %
      - ff_cold
-     - 1.6464
-     - 1.9408
+     - 1.6503
+     - 1.9576
      - met on the schematic
    * - output from a 20 uA input tone over output from a 20 mV supply tone, both at f0, code 0, extracted core
      - at least 30
-     - 47.422
+     - 47.374
      - dB
      - ss_cold
-     - 47.422
-     - 65.57
+     - 47.374
+     - 59.901
      - met on the schematic
    * - whole circuit, idle, taken from a transient after start-up
      - at most 2
-     - 1.7505
+     - 1.7949
      - mW
      - tt
-     - 1.7505
-     - 1.7505
+     - 1.7949
+     - 1.7949
      - met on the schematic
    * - least Q over codes 0 to 5
      - at least 1.5
-     - 1.3593
+     - 1.3619
      - 
      - ss_hot
-     - 1.3593
-     - 2.2737
+     - 1.3619
+     - 2.2881
      - missed on the schematic (stretch)
    * - greatest Q over codes 0 to 5
      - at most 4
-     - 2.2737
+     - 2.2881
      - 
      - ff_cold
-     - 1.3593
-     - 2.2737
+     - 1.3619
+     - 2.2881
      - met on the schematic (stretch)
    * - codes whose band is the one selected, of 8
      - at least 8
@@ -218,35 +219,35 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met on the schematic
    * - worst distance of the peak gain from 0 dB, codes 0 and 5
      - at most 2
-     - 1.2535
+     - 0.63045
      - dB
      - ss_cold
-     - 0.35565
-     - 1.2535
+     - 0.053574
+     - 0.63045
      - met on the schematic
    * - time for the output to ring down to 1% of a 20 uA input step, codes 0 and 5
      - at most 150
-     - 22.983
+     - 25.159
      - ns
-     - ss_hot
-     - 16.931
-     - 22.983
+     - fs_hot
+     - 17.15
+     - 25.159
      - met on the schematic
    * - time from the supply ramp's end until the supply current is within 1% of its final value
      - at most 2
-     - 0.82157
+     - 0.82549
      - us
      - ss_cold
-     - 0.49181
-     - 0.82157
+     - 0.49204
+     - 0.82549
      - met on the schematic
    * - model top-band f0 against the transistors at the same corner
      - at most 5
-     - 1.3737
+     - 1.3708
      - %
      - ss_cold
-     - 1.1664
-     - 1.3737
+     - 1.1522
+     - 1.3708
      - met on the schematic
    * - self-checking bench failures against the decoder's model
      - at most 0
@@ -290,43 +291,43 @@ Icarus and the stock OpenROAD flow (section 7). Corners are tt (1.80 V,
      - met
    * - output DC current into the next section, codes 0 and 5
      - at least -9, at most 9
-     - 5.115
+     - 5.3881
      - uA
      - fs_hot
-     - -4.5616
-     - 5.115
+     - -5.1106
+     - 5.3881
      - met on the schematic
    * - supply rejection with the tone on the IP's own supply only, code 0
      - at least 30
-     - 8.607
+     - 8.1838
      - dB
      - ss_cold
-     - 8.607
-     - 11.026
+     - 8.1838
+     - 10.603
      - missed on the schematic (stretch)
    * - supply rejection of one section driven by a current source with 50 fF to vss or to vdd, code 0
      - at least 30
-     - 31.858
+     - 32.345
      - dB
-     - ff_cold
-     - 31.858
-     - 37.658
+     - ss_cold
+     - 32.345
+     - 37.27
      - met on the schematic
    * - supply_rejection_alone in ten fixed-seed mismatch samples, every sample judged
      - at least 30
-     - 31.552
+     - 31.882
      - dB
      - ff_cold sample 6
-     - 31.552
-     - 35.223
+     - 31.882
+     - 34.999
      - met on the schematic
    * - smallest step of f0 between adjacent codes, codes 0 to 5
      - at least 5
-     - 5.015
+     - 5.0252
      - %
      - ff_cold
-     - 5.015
-     - 9.0961
+     - 5.0252
+     - 9.1122
      - met on the schematic (stretch)
 
 .. end of results table
@@ -363,9 +364,9 @@ ff_cold) gives the figures below, with the worst of the two corners.
 ===============  ==========================  ==========================
 Amplitude, peak  THD, code 0 (tt / ff_cold)  THD, code 5 (tt / ff_cold)
 ===============  ==========================  ==========================
-5 uA             0.69 / 0.72%                0.46 / 0.50%
-20 uA            2.68 / 2.80%                1.79 / 1.94%
-50 uA            6.58 / 6.88%                4.45 / 4.81%
+5 uA             0.69 / 0.73%                0.46 / 0.50%
+20 uA            2.69 / 2.82%                1.80 / 1.96%
+50 uA            6.63 / 6.95%                4.48 / 4.86%
 ===============  ==========================  ==========================
 
 THD stays within 3% up to 20 uA at code 0 and up to 30 uA at code 5. The
@@ -379,10 +380,10 @@ extracted core, bias block and output mirror).
 =================  ==========  ==========  ==========
 Corner and code    HD2         HD3         THD
 =================  ==========  ==========  ==========
-tt, code 0         2.68%       0.064%      2.68%
-tt, code 5         1.79%       0.030%      1.79%
-ff_cold, code 0    2.80%       0.068%      2.80%
-ff_cold, code 5    1.94%       0.034%      1.94%
+tt, code 0         2.69%       0.063%      2.69%
+tt, code 5         1.80%       0.030%      1.80%
+ff_cold, code 0    2.82%       0.067%      2.82%
+ff_cold, code 5    1.96%       0.034%      1.96%
 =================  ==========  ==========  ==========
 
 A following stage that is sensitive to even-order products (a mixer, for
@@ -400,7 +401,7 @@ MF and MP currents moved, then the whole filter's ac in its fixture and
 .noise at code 0. The model takes every element from those block runs, so it
 follows the corner. Its f0 reads 1.2 to 1.4% high because it freezes the
 elements at f0. The mismatch term rests on Pelgrom's law with the kit's
-threshold matching constants and reads 1.15% at tt against 1.45% from the
+threshold matching constants and reads 1.15% at tt against 1.48% from the
 mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy, the
 sinks and the source into a of three sections, with gamma of 2 for the nfets
 and 1 for the pfets (the kit's thermal noise model at tt). The model leaves
@@ -413,30 +414,6 @@ The output noise density at code 0 is drawn below (model bench, tt,
 extracted blocks, whole run of 2026-12-25).
 
 .. image:: noise_tt.png
-
-The channel (cells/channel.spice) has its own model bench
-(model/channel_bench.py, bench model of signoff/channel.toml). It takes one
-section from the block runs of the model bench at codes 0 and 5 and places it
-four times in a chain, as the channel's fixture does: a preceding section,
-the two sections of the channel and a load. The balance capacitor sits on
-mid, sized from the cell with the kit's MIM area and perimeter values at the
-corner (26.8 fF at typical, 31.0 fF high, 22.5 fF low). The noise sources of
-the section model are placed in all four sections. The row model_agreement
-of signoff/channel.toml holds the error of the channel's top-band f0 to 5%.
-The figures below come from `signoff sim signoff/channel.toml model` at three
-corners, on the extracted core, bias block and output mirror.
-
-==============================================  ===============  ===============  ===============
-Figure (model / transistors)                    tt               ss_hot           ff_cold
-==============================================  ===============  ===============  ===============
-f0, code 0 (MHz)                                130.6 / 129.1    110.2 / 108.9    152.7 / 151.0
-f0 error, code 0 (%)                            1.14             1.21             1.11
-f0, code 5 (MHz)                                90.6 / 89.8      75.9 / 75.3      107.7 / 106.8
-Peak gain, code 0 (dB)                          -1.36 / -1.33    -1.97 / -1.94    -1.03 / -1.00
--3 dB bandwidth, code 0 (MHz)                   38.9 / 38.3      35.3 / 34.7      43.2 / 42.5
-Output noise at f0, code 0 (pA/rtHz)            57.3 / 59.8      54.3 / 56.9      58.7 / 60.7
-Output noise over the -3 dB band, code 0 (nA)   324 / 335        293 / 305        349 / 358
-==============================================  ===============  ===============  ===============
 
 6. Supply, band change, reference current and start-up
 -------------------------------------------------------
@@ -452,7 +429,7 @@ section with no such neighbour must hold its own supply current, because
 node a follows vdd by design, so every vss-referenced admittance at a, b and
 out turns the tone into signal current. Each sink whose drain follows vdd
 therefore takes its gate from its own filtered copy of nbias, the a sink
-matches the cancel sink, and a trim network at out (8 fF, and about 15 uS
+matches the cancel sink, and a trim network at out (about 7 fF, and 15 uS
 through 0.24 pF) sets what remains near half the current that 50 fF at in
 draws, in quadrature (design notes, section 9). The figures below name
 their arrangement, all at code 0 and f0 over the five corners of the whole
@@ -462,36 +439,37 @@ mirror, estimated wire loads between them).
 =============================================================  ================  ==================================
 Arrangement                                                    Figure            Bench figure
 =============================================================  ================  ==================================
-Strip: tone on the shared vdd, preceding and load sections     47.4 to 65.6 dB   psrr_db (row supply_rejection)
-Strip: tone on the IP's own supply only, neighbours quiet      8.6 to 11.0 dB    psrr_ip_db (stretch row)
-One section, ideal current source at in                        31.9 to 34.0 dB   psrr_ideal_db (record)
-One section, current source with 50 fF from in to vss          32.8 to 37.7 dB   psrr_alone_db (row)
-One section, current source with 50 fF from in to vdd          31.9 to 34.0 dB   psrr_alone_db (row)
+Strip: tone on the shared vdd, preceding and load sections     47.4 to 59.9 dB   psrr_db (row supply_rejection)
+Strip: tone on the IP's own supply only, neighbours quiet      8.2 to 10.6 dB    psrr_ip_db (stretch row)
+One section, ideal current source at in                        32.4 to 34.4 dB   psrr_ideal_db (record)
+One section, current source with 50 fF from in to vss          32.4 to 37.3 dB   psrr_alone_db (row)
+One section, current source with 50 fF from in to vdd          32.3 to 34.4 dB   psrr_alone_db (row)
 =============================================================  ================  ==================================
 
-The row supply_rejection_alone is met at every corner, least 31.86 dB at
-ff_cold with 50 fF to vdd, and in every one of ten fixed-seed mismatch
-samples at tt and ff_cold (31.55 dB at least). Over the eight crossings
+The row supply_rejection_alone is met at every corner, least 32.35 dB at
+ss_cold with 50 fF to vdd, and in every one of ten fixed-seed mismatch
+samples at tt and ff_cold (31.88 dB at least). Over the eight crossings
 (crossing run of 2026-12-25, same netlists) the worse of the two sources
-reads 30.42 dB (sf_cold) to 34.08 dB. The record Supply rejection against
+reads 30.80 dB (sf_cold) to 34.28 dB. The record Supply rejection against
 the source (`make psrr-sources`, 2026-12-25, from the psrr runs of the whole
-run above) gives one section at tt and at ff_cold, the corner of the least
+run above) gives one section at tt and at ss_cold, the corner of the least
 figure, with 0 to 200 fF to either rail and with an identical preceding
 section on a quiet supply. The balance is set for the estimated 20 fF of
-wire at out, and holds for about 5 fF more (design notes, section 9.7).
+wire at out (design notes, sections 9.7 and 10.3).
 The rule for the source that follows is:
 
 - A section driven directly by a current source keeps 30 dB at tt and
-  ff_cold with up to 50 fF from in to vss, and with up to 200 fF from in
-  to vdd. With 100 fF to vss it reads 24.7 dB at tt. Values between 50
+  ss_cold with up to 50 fF from in to vss, and with up to 200 fF from in
+  to vdd. With 100 fF to vss it reads 24.6 dB at tt. Values between 50
   and 100 fF were not swept.
 - A section driven by an identical section on the same vdd (the strip
-  arrangement) keeps 47.4 dB or more.
-- An identical preceding section on a separate, quiet supply gives 16.2 to
-  17.3 dB, so the first section and its source must share the supply
+  arrangement) keeps 47.4 dB or more at the corners of CI and 43.6 dB or
+  more at the crossings.
+- An identical preceding section on a separate, quiet supply gives 14.9 to
+  16.4 dB, so the first section and its source must share the supply
   branch, as the sections of a channel do.
 - A supply tone that reaches the IP but not its neighbours is rejected by
-  only 8.6 to 11.0 dB, so the IP and its neighbours must share one supply
+  only 8.2 to 10.6 dB, so the IP and its neighbours must share one supply
   branch.
 
 6.2 Band change
@@ -499,11 +477,11 @@ The rule for the source that follows is:
 
 A band change is a mode change. The step bench moves the code pins from 0 to
 5 through 1 kOhm with 0.2 ns edges and no input. The output then moves by up
-to 160 uA about its new value, which the next section receives, and settles
-to within 0.2 uA (1% of a 20 uA step) 75.5 ns after the edge (tt,
-extracted blocks, whole run of 2026-12-25). Over the crossings it settles in
-50 to 72 ns, with peaks of 133 to 192 uA (crossing run of 2026-12-25),
-against 57.0 ns at tt before the change of design notes section 9. The
+to 170 uA about its new value at tt (204 uA at ff_cold), which the next
+section receives, and settles to within 0.2 uA (1% of a 20 uA step) 76.2 ns
+after the edge (tt, extracted blocks, whole run of 2026-12-25). Over the
+crossings it settles in 50 to 72 ns, with peaks of 141 to 204 uA (crossing
+run of 2026-12-25). The
 datasheet states 100 ns, and the decoder's timing is set from it
 (section 7).
 
@@ -517,13 +495,13 @@ the figures below, with iref set in the section and both neighbours.
 =========  =========  =========  =========  =========  =========  =========
 iref       Code 0     Code 1     Code 2     Code 3     Code 4     Code 5
 =========  =========  =========  =========  =========  =========  =========
-16 uA      110.3      103.4      97.9       93.2       85.7       79.0
-20 uA      128.2      118.5      111.4      105.4      96.2       89.2
-24 uA      144.4      131.9      123.2      116.1      105.2      98.0
+16 uA      109.5      102.6      97.1       92.4       85.0       78.4
+20 uA      127.3      117.6      110.5      104.6      95.4       88.4
+24 uA      143.4      130.8      122.2      115.1      104.3      97.2
 =========  =========  =========  =========  =========  =========  =========
 
 f0 moves by 20 to 27% for a 40% change of iref, while Q moves by at most
-0.07 and the peak gain stays within 0.9 dB of 0 dB. The model's budget gives
+0.07 and the peak gain stays within 0.3 dB of 0 dB. The model's budget gives
 +3.3% of f0 for +5% of iref at tt (section 5). By that budget, an iref of
 20 uA +-5% keeps the top band above 90 MHz at every corner of the whole run.
 
@@ -533,10 +511,11 @@ f0 moves by 20 to 27% for a 40% change of iref, while Q moves by at most
 ~~~~~~~~~~~~
 
 The startup bench ramps vdd from 0 in 1 us with iref and the code applied.
-The supply current is within 1% of its final value at most 0.82 us after the
-ramp's end at every corner (whole run of 2026-12-25, extracted blocks), and
-at most 1.01 us at the crossings (fs_cold, where the sink gate filters are
-slowest; crossing run of 2026-12-25). The IP draws 1.75 mW at tt, idle.
+The supply current is within 1% of its final value at most 0.83 us after the
+ramp's end at every corner (ss_cold, whole run of 2026-12-25, extracted
+blocks), and at most 1.02 us at the crossings (fs_cold, where the sink gate
+filters are slowest; crossing run of 2026-12-25). The IP draws 1.79 mW at
+tt, idle.
 
 7. Decoder
 ----------
@@ -579,16 +558,17 @@ as listed below.
 =====================  =========================  ==================================  ===========================================================
 Item                   Published, 0.18 um         SKY130                              Reason
 =====================  =========================  ==================================  ===========================================================
-f0 over the bands      155 to 115 MHz             128.2 to 89.2 MHz at tt             the kit's slower devices at the current budget, top band held above 90 MHz at every corner
+f0 over the bands      155 to 115 MHz             127.3 to 88.4 MHz at tt             the kit's slower devices at the current budget, top band held above 90 MHz at every corner
 MF units               12/1 um, 1 to 6 per band   10/0.35 um, 2 to 16 per band        strong inversion at 250 uA, so gm_f spreads over the codes
 Input device (MP)      12/1 um                    120/1 um                            L=1 raises its threshold for headroom when hot
 Gate-source capacitor  150 fF                     1.8 pF                              CF is most of C_ab and sets f0 against mismatch
 C_a                    device gates               plus a 2 pF NMOS capacitor          Q at code 0 against THD
 Bias diodes            1/1 um                     W=8 L=1 reference, L=1 sinks        headroom of the sinks at node a's lowest level, 0.25 V
 Band select            device sizing only         switches, ties and drivers          unselected units fully off, gates between vdd and a
-Power                  1465 uW                    1.75 mW at tt                       sink branches of 3 x 300 uA, the source into a, and the bias lines
-THD, 50 uA at f0       1.2% (155 MHz)             6.58% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
-f0 sigma, no trim      1.67 MHz (200 samples)     1.45% of f0 (30 samples, tt)        about 1.9 MHz at 128 MHz, the L=1 mirrors' smaller gate area
+Power                  1465 uW                    1.79 mW at tt                       sink branches of 3 x 300 uA, the source into a, and the bias lines
+Output copy            MP's drain current         13/12 of MP's, cascoded             the gain of two sections in cascade held within 1 dB of 0 dB
+THD, 50 uA at f0       1.2% (155 MHz)             6.63% at tt, code 0                 MF runs at higher current density in the short SKY130 unit
+f0 sigma, no trim      1.67 MHz (200 samples)     1.48% of f0 (30 samples, tt)        about 1.9 MHz at 127 MHz, the L=1 mirrors' smaller gate area
 =====================  =========================  ==================================  ===========================================================
 
 The published design orders its bands from MF1 (155 MHz) to MF6 (115 MHz).
@@ -615,7 +595,7 @@ kit's KLayout DRC deck, Magic's full rules and LVS in signoff/core.toml.
 .. image:: layout_core.png
 
 The bias block is drawn by layout/bias.py in 46.2 x 85.4 um (3943 um^2)
-and the output mirror by layout/outmirror.py in 33.2 x 72.3 um (2400 um^2),
+and the output mirror by layout/outmirror.py in 34.5 x 72.3 um (2493 um^2),
 from the device forms that the core uses (layout/devices.py). In the bias
 block the reference diode and its copy-cascode copy are W=8 L=1 fingers on
 one diffusion with a shared source, the two smaller nbias copies (W=4 and
@@ -634,8 +614,8 @@ its own row (signoff/bias.toml and signoff/outmirror.toml).
 MP's copy stays in the output mirror with its cascode and the cancel sink,
 so the core keeps its ports and the copy can sit at the output pin. Its
 match to MP is therefore not a drawn one. The random part by Pelgrom's law
-(the kit's PMOS constant of 5.856 mV um, W=120 L=1 for each, gm of 2.1 mS
-at tt) is about 1.6 uA at one sigma against the 9 uA that output_dc allows,
+(the kit's PMOS constant of 5.856 mV um, W=120 L=1 for MP and W=130 L=1
+for the copy, gm of 2.1 and 2.2 mS at tt) is about 1.6 uA at one sigma against the 9 uA that output_dc allows,
 and the systematic part from the copy's lower VSD is held to 3% by the
 output mirror's row. Drawing the copy among MP's fingers would move the
 output node and the pcasc line into the core for a small gain.
@@ -648,23 +628,312 @@ sink copies it, so its error moves f0 by about 0.66% for each 1% (section
 6.3). Each section of a channel needs its own iref source.
 
 The code pins take full-swing CMOS levels on the IP's vdd. A change of code
-settles within 100 ns, during which the output moves by up to 192 uA about
+settles within 100 ns, during which the output moves by up to 204 uA about
 its new value. The next section receives that step, so the code of every
 section of a channel must change together, and the channel's output must be
 ignored for 100 ns.
 
 The output expects the input of an identical section (node a, 0.53 V at tt
-in the core block run), into which it carries an output DC error of -4.6 to
-+5.1 uA over the corners (dc bench, whole run of 2026-12-25, extracted).
+in the core block run), into which it carries an output DC error of -5.1 to
++5.4 uA over the corners (dc bench, whole run of 2026-12-25, extracted).
 The input expects the output of an identical section on the same vdd, or
 else a source that follows the rule of section 6.1. A different load must
 hold out near the same voltage and present an impedance at f0 well below that
-of the output itself (66 uS and 158 fF at tt, model bench, whole run of
+of the output itself (72 uS and 176 fF at tt, model bench, whole run of
 2026-12-25), or the gain falls.
 
-A fourth-order channel of two identical sections on one supply is
-predicted by the model in the last table of section 5, at every corner of
-the whole run. At tt it is centred at 129.0 MHz with -0.63 dB of peak gain
-and 36.9 MHz between its -3 dB points. The two sections share their supply,
-which is also the arrangement in which the supply rejection of section 6.1
-holds.
+Two sections in cascade make the fourth-order channel of section 11, which
+adds a balance capacitor between them for its supply rejection.
+
+11. Fourth-order channel
+------------------------
+
+The channel (cells/channel.spice) is two sections of this IP in cascade. The
+second section's input is the first section's output (node mid), both take
+one code bus, and each takes its own reference. A MIM capacitor of 3.5 x 3.5
+um (26.8 fF at typical) from mid to vss sets the channel's supply rejection
+(section 11.4). Nothing else stands between the sections, whose own
+estimated wire loads (20 fF at out, 10 fF at in) sit on mid.
+
+::
+
+    iref1 --+                      iref2 --+
+            v                              v
+    in --> [biquad, first] --> mid --> [biquad, second] --> out
+                 ^              |             ^
+    code2..0 ----+--------------|-------------+
+                                = xbalance, 3.5 x 3.5 um MIM to vss
+
+Each section must have its own reference, because every sink of a section
+copies it and f0 moves by about 0.66% for each 1% of iref. A copy made inside
+the channel would be a further drawn mirror whose mismatch detunes one
+section against the other (design notes, section 10.1).
+
+11.1 Pins
+~~~~~~~~~
+
+The channel has the pins below. Its operating conditions are those of
+section 2.
+
+===========  =========  ======================================================
+Pin          Direction  Description
+===========  =========  ======================================================
+in           input      signal current into the first section's node a
+out          output     bandpass output current into the next stage
+iref1        input      20 uA reference current from vdd, first section
+iref2        input      20 uA reference current from vdd, second section
+code2..0     input      band code of both sections, as in section 2
+vdd          supply     1.62 to 1.98 V, shared by both sections
+vss          supply     ground
+===========  =========  ======================================================
+
+11.2 Results
+~~~~~~~~~~~~
+
+The channel's benches (signoff/channel.toml) drive it as the section's
+benches drive a section. The bench's current enters in, where the output of
+an identical preceding section on the same vdd sits as the source impedance,
+and out feeds the input of an identical load section. The preceding and load
+sections follow the code bus and have their own references, and the
+channel's supply current is sensed in its own vdd branch. The core, bias
+block and output mirror of all four sections are simulated from their
+extracted netlists, and the decoder from its netlist of kit cells, which
+has no layout, so signoff's status reads "on the schematic". The table
+below is the one that `signoff run signoff/channel.toml` writes, copied by
+`make readme` from the last whole run. The transient rows THD and band
+change leave out ss_cold, where a separate run read lower figures than at
+the row's worst corner (the row's reason gives them).
+
+.. channel results table: generated by `make readme`, do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - top-band f0 of the channel (code 0)
+     - at least 90
+     - 108.24
+     - MHz
+     - ss_hot
+     - 108.24
+     - 149.91
+     - met on the schematic
+   * - f0 of code 0 over f0 of code 5
+     - at least 1.25
+     - 1.4145
+     - 
+     - ff_cold
+     - 1.4145
+     - 1.4483
+     - met on the schematic
+   * - smallest fall of f0 from one code to the next, codes 0 to 5
+     - at least 0.1
+     - 5.015
+     - %
+     - ff_cold
+     - 5.015
+     - 9.1057
+     - met on the schematic
+   * - codes whose band is the one selected, of 8
+     - at least 8
+     - 8
+     - 
+     - tt
+     - 8
+     - 8
+     - met on the schematic
+   * - worst distance of the peak gain from 0 dB, codes 0 to 7
+     - at most 2
+     - 0.95154
+     - dB
+     - ss_cold
+     - 0.021629
+     - 0.95154
+     - met on the schematic
+   * - f0 of code 1 over f0 of code 4
+     - at least 1.1
+     - 1.2169
+     - 
+     - ff_cold
+     - 1.2169
+     - 1.2405
+     - met on the schematic
+   * - THD at f0, 20 uA peak input, code 0
+     - at most 3
+     - 2.867
+     - %
+     - ff_cold
+     - 2.4293
+     - 2.867
+     - met on the schematic
+   * - THD at f0, 20 uA peak input, code 5
+     - at most 3
+     - 1.9426
+     - %
+     - ff_cold
+     - 1.4897
+     - 1.9426
+     - met on the schematic
+   * - channel driven by a current source with 50 fF to vss or to vdd, 20 mV tone on vdd, code 0
+     - at least 30
+     - 31.06
+     - dB
+     - ss_cold
+     - 31.06
+     - 38.501
+     - met on the schematic
+   * - both sections, idle, taken from a transient after start-up
+     - at most 4
+     - 3.5898
+     - mW
+     - tt
+     - 3.5898
+     - 3.5898
+     - met on the schematic
+   * - output DC current into the next section, codes 0 and 5
+     - at least -9, at most 9
+     - 5.3929
+     - uA
+     - fs_hot
+     - -5.1106
+     - 5.3929
+     - met on the schematic
+   * - time from the supply ramp's end until the supply current is within 1% of its final value
+     - at most 2
+     - 0.82419
+     - us
+     - ss_cold
+     - 0.49277
+     - 0.82419
+     - met on the schematic
+   * - settling of the output to 0.2 uA after a band change from code 0 to code 5
+     - at most 100
+     - 80.216
+     - ns
+     - ss_hot
+     - 66.116
+     - 80.216
+     - met on the schematic
+   * - model top-band f0 of the channel against the transistors at the same corner
+     - at most 5
+     - 1.3214
+     - %
+     - ss_cold
+     - 1.0977
+     - 1.3214
+     - met on the schematic
+
+.. end of channel results table
+
+The response of every code at tt is drawn below (ac bench of the channel,
+extracted blocks, whole run of 2026-12-25).
+
+.. image:: channel_response_tt.png
+
+.. include:: channel_bands.rst
+
+The peak gain stays within 1 dB of 0 dB at every code and corner because
+the output mirror carries 13/12 of MP's signal current. With a copy equal to
+MP the channel would have read about -2.5 dB at ss_cold (design notes,
+section 10.2).
+
+11.3 Band change and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step bench of the channel moves the code pins from 0 to 5 with no input,
+as the section's does, with the preceding, channel and load sections
+switching together. The startup bench ramps vdd from 0 in 1 us with both
+references applied. The figures below come from the whole run of
+2026-12-25 on the extracted blocks.
+
+=========  =================  ====================  ===============  ==========
+Corner     Band change (ns)   Peak excursion (uA)   Start-up (us)    Power (mW)
+=========  =================  ====================  ===============  ==========
+tt         68.4               169                   0.58             3.59
+ss_cold    67.5               161                   0.82             3.13
+ss_hot     80.2               143                   0.72             3.20
+ff_cold    71.5               203                   0.49             3.99
+fs_hot     66.1               156                   0.72             3.22
+=========  =================  ====================  ===============  ==========
+
+The ss_cold band change comes from a separate `signoff sim` run of the same
+bench, because the row leaves that corner out. The channel settles within
+the 100 ns that section 2 states for a band change, so the integration rule
+of section 10 holds for the channel's output. Power is 3.59 mW at tt, two
+sections of 1.79 mW each, against the 4 mW of the channel's row.
+
+11.4 Supply rejection
+~~~~~~~~~~~~~~~~~~~~~
+
+The section inverts at f0, so in a channel the second section's own supply
+error cancels the first's. A source capacitance from in to vss, through
+which the supply tone enters as signal because node a follows vdd, would
+then be left alone: 28.0 dB at tt with 50 fF. The balance capacitor from mid
+to vss passes through the second section only, with the opposite sign, and
+sets the channel's own error near minus half of that term (design notes,
+section 10.4). The figures below are for a 20 mV tone on vdd and a 20 uA
+input tone, both at f0 and code 0.
+
+==========================================================  ===============  ==================
+Arrangement                                                 Figure           Bench figure
+==========================================================  ===============  ==================
+Channel alone, current source with 50 fF from in to vss     32.3 to 38.5 dB  psrr_vss_db (row)
+Channel alone, current source with 50 fF from in to vdd     31.1 to 34.2 dB  psrr_vdd_db (row)
+Channel alone, ideal current source at in                   31.6 to 34.6 dB  psrr_ideal_db
+Channel after an identical section on the same vdd, tt      64.9 dB          psrr_strip_db (record)
+==========================================================  ===============  ==================
+
+The row supply_rejection is met at every corner of the whole run of
+2026-12-25, least 31.06 dB at ss_cold with 50 fF to vdd, and at every
+crossing of the channel's crossing run of 2026-12-25 (`make
+channel-crossings`), least 31.02 dB at sf_cold. The record with an identical
+section before the channel comes from the psrr_strip bench at tt. The
+source rule of section 6.1 applies to the channel's input, with the channel
+in place of one section.
+
+11.5 Noise and model
+~~~~~~~~~~~~~~~~~~~~
+
+The channel's model bench (model/channel_bench.py) takes one section from
+the block runs of the section's model bench at the corner and places it four
+times in a chain, as the channel's fixture does (preceding section, the
+channel's two, load), with the balance capacitor on mid at the corner's
+MIM value. The noise sources of the section model are placed in every
+section. Output noise on the transistors comes from .noise with the default
+matrix solver, not KLU.
+
+.. include:: channel_model_table.rst
+
+The output noise density at code 0 is drawn below (channel model bench, tt,
+extracted blocks, whole run of 2026-12-25).
+
+.. image:: channel_noise_tt.png
+
+11.6 Staggered tuning
+~~~~~~~~~~~~~~~~~~~~~
+
+With the second section one code lower than the first, the passband barely
+widens, because the bands' steps of 5 to 9% are small against a -3 dB width
+of about 30% of f0. The record below (`make channel-stagger`, tt, extracted
+blocks, 2026-12-25) gives the staggered channel beside the channel at the
+first section's code (ac bench, whole run of 2026-12-25).
+
+=====  ==============================  ==============================
+Code   Same code: f0, gain, width      Staggered: f0, gain, width
+=====  ==============================  ==============================
+1      118.5 MHz, +0.17 dB, 38.6 MHz   123.6 MHz, -0.02 dB, 38.7 MHz
+2      111.4 MHz, +0.22 dB, 38.8 MHz   115.0 MHz, +0.16 dB, 38.9 MHz
+3      105.4 MHz, +0.26 dB, 38.9 MHz   108.4 MHz, +0.22 dB, 38.9 MHz
+4      96.2 MHz, +0.33 dB, 38.9 MHz    101.0 MHz, +0.19 dB, 39.4 MHz
+5      89.2 MHz, +0.44 dB, 38.4 MHz    92.8 MHz, +0.33 dB, 39.0 MHz
+=====  ==============================  ==============================
+
+The width grows by at most 0.6 MHz and the peak gain moves by at most
+0.19 dB, so the staggered tuning has no pin and no rows of its own.

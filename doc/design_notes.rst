@@ -641,17 +641,35 @@ sweeps on copies of the channel's psrr deck, which are not kept.
 
 10.5 Staggered tuning
    With the second section one code lower than the first (stagger bench,
-   tt, before the change of section 10.2), the -3 dB width of codes 1 to 5
-   grew by 0.2 to 0.6 MHz (39.2 to 39.9 MHz against 38.9 to 39.3 MHz) and
-   the peak gain moved by at most 0.14 dB. The bands' steps of 5 to 9% are
-   small against a -3 dB width of 30 to 43% of f0, so the stagger does not
-   flatten the passband enough to earn a mode of its own, and the datasheet
-   keeps it as a record.
+   tt, after the change of section 10.2), the -3 dB width of codes 1 to 5
+   grew by at most 0.6 MHz (38.7 to 39.4 MHz against 38.4 to 38.9 MHz)
+   and the peak gain moved by at most 0.19 dB. The bands' steps of 5 to 9%
+   are small against a -3 dB width of about 30% of f0, so the stagger does
+   not flatten the passband enough to earn a mode of its own, and the
+   datasheet keeps it as a record.
 
 10.6 Time of the channel's benches
-   One run of each bench at tt took: ac 39 s, select 14 s, dc 13 s, psrr
-   66 s (four ac sweeps of seven sections, the channel alone and with an
-   identical section before it), thd 285 s, step 275 s (a band change at
-   0.05 ns steps to 300 ns), startup 99 s, model 31 s, each on one thread.
-   The transient rows leave out ss_cold. A whole run of the channel's
-   configuration is timed in section 10.7.
+   The first whole run of the channel's configuration took 10.4 min, 491 s
+   of it in the rows, against a budget of about 6 min beside the section's
+   15 min. One run of each bench at tt had taken ac 39 s, select 14 s, dc
+   13 s, psrr 66 s, thd 285 s, step 275 s, startup 99 s and model 31 s on
+   one thread. The record with an identical section before the channel
+   moved to a bench of its own (psrr_strip), which the whole run leaves
+   out, THD runs over 24 periods in place of 40 (2.867% at ff_cold either
+   way, because the input has no DC part and only the resonance rings in),
+   and start-up over 4.5 us in place of 6 us (0.722 us at ss_hot either
+   way). The band change keeps the section's 300 ns with its tail from
+   250 ns. A tail from 170 ns read 74.9 ns at ss_hot in place of 80.2 ns,
+   because the output still creeps near the 0.2 uA band after 100 ns. The
+   channel's whole run then took 5.9 min (rows 322 s, faults 29 s), and
+   `make test` about 21.5 min.
+
+10.7 Channel at the crossings
+   The channel's short benches (ac, select, dc, psrr) ran once at the eight
+   crossings (`make channel-crossings`, 2026-12-25, extracted blocks) and
+   met every row that they feed. The least figures were a peak gain 1.27
+   dB from 0 dB, supply rejection 31.02 dB and an output DC error of
+   -7.31 uA, all at sf_cold, and a top-band f0 of 110.4 MHz at
+   ff_hot_lv_caphigh. Start-up of the channel is slowest at ss_cold (0.82
+   us), so its row runs at all five corners, while THD and band change read
+   lower at ss_cold than at their rows' worst corners.

@@ -11,7 +11,9 @@ first cut was then reviewed by running it beyond the corners of CI
 (section 3), and the changed plan was reviewed once more by a reviewer with
 its own netlist (section 4). The signed-off landing (section 5) and the
 landing with every analog block drawn (section 6) were read and run beyond
-CI. Each finding is kept with its failing case, its
+CI. The plan of the fourth-order channel was reviewed by a reviewer who had
+only the specification and the plan, with small decks of its own
+(section 7). Each finding is kept with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Each figure names its run and its netlist.
 
@@ -461,3 +463,120 @@ mirror extracted, top-level wire loads in place) and from the crossing run of
        with their own tests. A ragged or separator-less table now fails in
        all three.
      - tests/test_signoff_table.py and the three scripts' tests in CI.
+
+7. Review of the channel's plan
+-------------------------------
+
+The plan of the fourth-order channel (two sections on one code bus, a
+reference pin each, a balance capacitor from mid to vss, the output mirror
+at 13/12, benches of four sections, and a planted fault on the code bus)
+was reviewed by reading, hand calculation and small decks of the reviewer's
+own, before the channel's benches were run at every corner. Its findings are
+listed below with their fixes and the runs that cover them. Figures marked
+extracted come from the whole run of 2026-12-25 (`make test` and `signoff run signoff/channel.toml`, core, bias
+block and output mirror extracted in all four sections), from single-bench
+`signoff sim` runs of 2026-12-25 named with their corner, and from the
+channel's crossing run of 2026-12-25 (`make channel-crossings`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - THD of two sections: the second section's 2.80% (ff_cold) and the
+       first's harmonic through |H(2 f0)| could add to 2.9 to 4.1%.
+     - Blocks thd_top
+     - None needed. The channel's own THD is below the section's, 2.87%
+       at code 0 and 1.94% at code 5 at worst (ff_cold, extracted), and
+       2.44% at ss_cold (`signoff sim`).
+     - thd bench of the channel at four corners, rows thd_top and
+       thd_bottom.
+   * - 2
+     - Band change of the channel, second section driven by the first's
+       ringing: 86 to 97 ns against 100 ns, 99 to 117 ns with the
+       preceding section switching too.
+     - Costs margin
+     - The fixture switches the preceding, channel and load sections
+       together, the worst case named. The channel settles in 80.2 ns at
+       worst (ss_hot, extracted) and 67.5 ns at ss_cold (`signoff sim`),
+       and the row holds the section's stated 100 ns.
+     - step bench of the channel, row band_change.
+   * - 3
+     - The balance capacitor's margin after the 13/12 change, with the MIM
+       at its high and low values and wire on mid.
+     - Costs margin
+     - The capacitor was swept before the change and measured again after
+       it with the section's wire loads on mid. The corners of CI carry the
+       kit's high and low capacitor values at ss and ff. Least 31.06 dB
+       (ss_cold, extracted) and 31.02 dB over the crossings (sf_cold).
+     - psrr bench of the channel at every corner, row supply_rejection;
+       `make channel-crossings`.
+   * - 4
+     - The vdd case of the sweep stayed at 32.8 dB at three corners, while
+       the balance term alone moves 2.8 dB with f0.
+     - Costs margin
+     - The bench puts the tone at each corner's own measured f0, and all
+       five corners are judged. The flat figure is measured and its cause
+       was not isolated (design notes, section 10.4).
+     - psrr bench of the channel at every corner.
+   * - 5
+     - A narrow window about each code's f0 that accepts a maximum at its
+       edge passes the code-order fault at a ratio of up to 1.11.
+     - Test coverage
+     - One fixed window of 50 to 250 MHz at every corner, and f0 is a
+       zero of the slope, so a maximum at the window's edge gives no
+       figure and the row fails. The fault reads 0.997 at tt.
+     - select bench, row band_select, fault second_code_order.
+   * - 6
+     - If the response is referred to the preceding section's input, the
+       ac bench measures a sixth-order chain.
+     - Test definition
+     - None needed. The bench's current enters the channel's own input;
+       the preceding section's output sits there as source impedance, and
+       its own input is not driven. The fixture states the codes of the
+       preceding and load sections (both on the bus).
+     - benches/channel/fixture.spice; datasheet section 11.2.
+   * - 7
+     - The copy's 13th finger adds about 53 fF of gate to node a and moves
+       every row of the section.
+     - Costs margin
+     - Every row of the section was run again. The top-band f0 fell from
+       108.1 to 107.4 MHz (ss_hot, extracted).
+     - Whole run of the section's configuration.
+   * - 8
+     - The row f0_monotonic (0.1%) cannot fail alone, because bands
+       already asks for 1% steps.
+     - Test coverage
+     - None. The row repeats the section's locked row, so the two
+       configurations read alike.
+     - ac bench of the channel.
+   * - 9
+     - The balance capacitor and the 13/12 mirror have no planted fault.
+     - Test coverage
+     - New fault balance_on_vdd (the capacitor tied to vdd), caught by
+       supply_rejection (29.2 dB at ss_hot and less elsewhere). A
+       cancel sink that does not follow the copy is the slip of the
+       section's fault cancel_sink_double, rebased onto 13 fingers.
+     - Faults of both configurations in every whole run.
+   * - 10
+     - Leaving ss_cold out of the transient rows leaves the channel's own
+       worst corner unshown.
+     - Test coverage
+     - ss_cold was run once. It is the slowest corner of start-up (0.82
+       us against 0.72 us at ss_hot, `signoff sim`), so the start-up row
+       now runs at all five corners. THD and band change read lower at
+       ss_cold, as their rows' reasons state.
+     - startup bench at every corner.
+   * - 11
+     - Noise from 4kT gamma gm alone leaves out the bias line and the
+       correlation of the sinks.
+     - Datasheet only
+     - The channel's model bench prints .noise on the transistors beside
+       the model, at every corner.
+     - Model bench of the channel; datasheet section 11.5.
+

@@ -31,13 +31,18 @@ def markers(name: str = "results") -> tuple[str, str, str, str]:
 BEGIN, END, RST_BEGIN, RST_END = markers()
 
 
+def between(text: str, begin: str, end: str, body: str, where: str) -> str:
+    """text with what stands between two marker lines replaced by body."""
+    if begin not in text or end not in text:
+        raise ValueError(f"{where} has no markers {begin!r} and {end!r}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}{body}{end}{tail}"
+
+
 def replace_section(readme: str, table: str, name: str = "results") -> str:
     begin, end, _, _ = markers(name)
-    if begin not in readme or end not in readme:
-        raise ValueError(f"README.md has no {name} markers")
-    head, rest = readme.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    return f"{head}{begin}\n{table.strip()}\n{end}{tail}"
+    return between(readme, begin, end, f"\n{table.strip()}\n", "README.md")
 
 
 def list_table(table: str) -> str:
@@ -48,11 +53,7 @@ def list_table(table: str) -> str:
 
 def replace_rst_section(datasheet: str, table: str, name: str = "results") -> str:
     _, _, begin, end = markers(name)
-    if begin not in datasheet or end not in datasheet:
-        raise ValueError(f"the datasheet has no {name} markers")
-    head, rest = datasheet.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    return f"{head}{begin}\n\n{list_table(table)}\n\n{end}{tail}"
+    return between(datasheet, begin, end, f"\n\n{list_table(table)}\n\n", "the datasheet")
 
 
 def main(argv: list[str]) -> int:

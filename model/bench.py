@@ -583,11 +583,16 @@ def main() -> int:
     except Exception as error:  # every failure ends the bench
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    return print_figures("model", figures)
 
+
+def print_figures(bench: str, figures: list[tuple[str, float]]) -> int:
+    """Print the figures as "name = number", or fail on one that is not a number."""
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"model: {name} is not a number", file=sys.stderr)
+            print(f"{bench}: {name} is not a number", file=sys.stderr)
             return 1
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

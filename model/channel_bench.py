@@ -10,7 +10,6 @@ and 5 and .noise at code 0 in the channel's fixture. Any failed run, missing
 output or value that is not a number ends it with a non-zero exit.
 """
 
-import math
 import os
 import shutil
 import sys
@@ -138,13 +137,7 @@ def main() -> int:
     except Exception as error:  # every failure ends the bench
         print(f"channel model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"channel model: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.print_figures("channel model", figures)
 
 
 if __name__ == "__main__":

@@ -429,3 +429,19 @@ def test_source_gm_scales_the_copys_by_current(tmp_path):
 def test_cells_without_the_source_fail(tmp_path):
     with pytest.raises(ValueError):
         bench.Mirrors.from_cells(write_cells(tmp_path, source=False))
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+def test_figures_are_printed_as_name_equals_number(capsys):
+    assert bench.print_figures("model", [("f0_error_pct", 1.14288), ("c_a_ff", 5693.52)]) == 0
+    assert capsys.readouterr().out == "f0_error_pct = 1.14288\nc_a_ff = 5693.52\n"
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_a_figure_that_is_not_a_number_prints_nothing_and_fails(capsys, bad):
+    assert bench.print_figures("model", [("f0_error_pct", 1.0), ("c_a_ff", bad)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "c_a_ff is not a number" in captured.err

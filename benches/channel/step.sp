@@ -18,15 +18,16 @@ iin     0      in     dc 0
 .control
 set num_threads=1
 
-* 0.05 ns steps as in the section's band change, whose settling read six times
-* long at 0.1 ns. The channel settles within about 80 ns, so 200 ns leaves a
-* tail of 30 ns and room to measure up to about 150 ns against the 100 ns row.
-tran 0.05n 200n 0 0.05n
+* 0.05 ns steps and a tail from 250 ns, as in the section's band change. Its
+* settling read six times long at 0.1 ns steps, and the output still creeps
+* near the 0.2 uA band after 100 ns, so a tail taken from 170 ns read 5 ns
+* short at ss_hot.
+tran 0.05n 300n 0 0.05n
 
 * Settling about the value the output settles to, 1% of a 20 uA step
 let tail = 0
 let last = 0
-meas tran tail avg i(vout) from=170n to=200n
+meas tran tail avg i(vout) from=250n to=300n
 let error = abs(i(vout) - tail)
 meas tran last when error=0.2u fall=last
 if last > 0
@@ -36,7 +37,7 @@ end
 
 * Largest excursion sent into the next section
 let peak = 0
-meas tran peak max error from=20.1n to=200n
+meas tran peak max error from=20.1n to=300n
 if peak > 0
   let code_peak_ua = peak*1e6
   echo "code_peak_ua = $&code_peak_ua"
