@@ -406,7 +406,9 @@ mismatch bench. Noise is channel noise 4kT gamma gm of MF, MP, the copy, the
 sinks and the source into a of three sections, with gamma of 2 for the nfets
 and 1 for the pfets (the kit's thermal noise model at tt). The model leaves
 out 1/f noise (about 2% of the noise power at f0), the switches' channel
-resistance, the bias lines, the sink gate filters and the trim network.
+resistance, the bias lines, the sink gate filters, the trim network and the
+top level's estimated wire loads (10 fF at in and 20 fF at out), because its
+block runs hold the core and output mirror without the top-level wiring.
 
 .. include:: model_table.rst
 

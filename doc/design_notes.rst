@@ -661,8 +661,9 @@ sweeps on copies of the channel's psrr deck, which are not kept.
    way). The band change keeps the section's 300 ns with its tail from
    250 ns. A tail from 170 ns read 74.9 ns at ss_hot in place of 80.2 ns,
    because the output still creeps near the 0.2 uA band after 100 ns. The
-   channel's whole run then took 5.9 min (rows 322 s, faults 29 s), and
-   `make test` about 21.5 min.
+   channel's whole run then took 5.9 min (rows 322 s, faults 29 s).
+   `.ci/run` on a fresh clone with an empty HOME took 20 min 47 s on 8
+   cores (channel rows 318 s and faults 30 s), against 26 min.
 
 10.7 Channel at the crossings
    The channel's short benches (ac, select, dc, psrr) ran once at the eight
