@@ -53,11 +53,6 @@ NOISE = [
     ("noise_band_low_mhz",  "Band from (MHz)",             "{:.1f}"),
     ("noise_band_high_mhz", "Band to (MHz)",               "{:.1f}"),
 ]
-CASCADE = [
-    ("cascade_f0_mhz",  "Centre (MHz)",        "{:.1f}"),
-    ("cascade_gain_db", "Peak gain (dB)",      "{:.2f}"),
-    ("cascade_bw_mhz",  "-3 dB width (MHz)",   "{:.1f}"),
-]
 GROUPS = [
     ("Agreement of the model's f0 and Q with the transistors' (the row model_agreement "
      "holds the error at code 0 to 5%) is given below.", AGREEMENT),
@@ -66,8 +61,6 @@ GROUPS = [
      "is given below.", BUDGET),
     ("Output current noise at code 0, from .noise on the transistors and from the model, "
      "each integrated over its own -3 dB band, is given below.", NOISE),
-    ("The model's prediction for a fourth-order cascade of two identical sections at "
-     "code 0 is given below.", CASCADE),
 ]
 
 # The channel's model bench

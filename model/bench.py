@@ -506,11 +506,6 @@ def report(folder: Path, temp: float, mirrors: Mirrors, runs: dict) -> list[tupl
                 ("budget_temp_pct", temp_share * 100)]
     figures += [(f"mismatch_{name}_pct", value * 100) for name, value in mismatch.items()]
 
-    # cascade of two sections
-    cascade = biquad.cascade_band(biquad.Fixture.strip(section))
-    figures += [("cascade_f0_mhz", cascade.f0 / 1e6), ("cascade_gain_db", cascade.gain_db),
-                ("cascade_bw_mhz", (cascade.high - cascade.low) / 1e6)]
-
     # noise at code 0
     noise_freq, density = transistor_noise(folder)
     sinks = noise_sinks(mirrors, gm_over_i, section)

@@ -356,11 +356,6 @@ def fixture_band(fixture: Fixture) -> Band:
     return band_of(fixture.response)
 
 
-def cascade_band(fixture: Fixture) -> Band:
-    """Two identical sections in a strip: the response is H squared."""
-    return band_of(lambda f: fixture.response(f) ** 2)
-
-
 def channel_band(channel: Channel) -> Band:
     return band_of(channel.response)
 

@@ -117,16 +117,6 @@ def test_pure_bandpass_is_inverting():
     assert h.real < 0 and abs(h.imag) < 1e-3 * abs(h)
 
 
-def test_cascade_of_two_sections():
-    fixture = pure_fixture()
-    single = biquad.fixture_band(fixture)
-    double = biquad.cascade_band(fixture)
-    assert double.f0 == pytest.approx(single.f0, rel=1e-4)
-    assert double.gain_db == pytest.approx(2 * single.gain_db, abs=1e-3)
-    width = (single.high - single.low) * math.sqrt(math.sqrt(2) - 1)
-    assert double.high - double.low == pytest.approx(width, rel=2e-3)
-
-
 def test_sensitivities_of_the_pure_bandpass():
     slopes = biquad.sensitivities(PURE, source=QUIET, load=SHORT)
     a2, _, _ = biquad.characteristic(PURE)
