@@ -674,3 +674,10 @@ sweeps on copies of the channel's psrr deck, which are not kept.
    ff_hot_lv_caphigh. Start-up of the channel is slowest at ss_cold (0.82
    us), so its row runs at all five corners, while THD and band change read
    lower at ss_cold than at their rows' worst corners.
+
+10.8 Parallel runs of one bench
+   `signoff sim` empties build/signoff/CONFIG.sim.BENCH at its start, so two
+   runs of the same bench at different corners started together in one tree
+   left only the last corner's folder, and the others' logs were gone. Runs
+   of one bench at several corners now go into one call (--corner with a
+   list), or into separate worktrees or --out folders.
