@@ -877,11 +877,13 @@ sections of 1.79 mW each, against the 4 mW of the channel's row.
 The section inverts at f0, so in a channel the second section's own supply
 error cancels the first's. A source capacitance from in to vss, through
 which the supply tone enters as signal because node a follows vdd, would
-then be left alone: 28.0 dB at tt with 50 fF. The balance capacitor from mid
+then be left alone: 28.0 dB at tt with 50 fF (`signoff sim` of the psrr
+bench without the capacitor, extracted blocks). The balance capacitor from mid
 to vss passes through the second section only, with the opposite sign, and
 sets the channel's own error near minus half of that term (design notes,
 section 10.4). The figures below are for a 20 mV tone on vdd and a 20 uA
-input tone, both at f0 and code 0.
+input tone, both at f0 and code 0, over the five corners of the whole run of
+2026-12-25 (extracted blocks) except the last line.
 
 ==========================================================  ===============  ==================
 Arrangement                                                 Figure           Bench figure
@@ -896,9 +898,11 @@ The row supply_rejection is met at every corner of the whole run of
 2026-12-25, least 31.06 dB at ss_cold with 50 fF to vdd, and at every
 crossing of the channel's crossing run of 2026-12-25 (`make
 channel-crossings`), least 31.02 dB at sf_cold. The record with an identical
-section before the channel comes from the psrr_strip bench at tt. The
-source rule of section 6.1 applies to the channel's input, with the channel
-in place of one section.
+section before the channel comes from a `signoff sim` run of the psrr_strip
+bench at tt (2026-12-25, extracted blocks). Unlike one section, the channel
+is limited on the vdd side (31.1 dB with 50 fF to vdd), so the source rule
+of section 6.1 does not carry over. Only 50 fF to either rail was run, and
+other source capacitances at the channel's input were not swept.
 
 11.5 Noise and model
 ~~~~~~~~~~~~~~~~~~~~
