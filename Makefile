@@ -10,7 +10,7 @@ AC_LOG   := build/signoff/biquad.sim.ac/spec/ac/tt/run.log
 CHANNEL_AC_LOG := build/signoff/channel.sim.ac/spec/ac/tt/run.log
 STAGGER_LOG    := build/signoff/channel.sim.stagger/spec/stagger/tt/run.log
 
-.PHONY: all filter channel channel-crossings channel-stagger decoder check-decoder logic flow layout layout-plot blocks-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
+.PHONY: all filter channel channel-crossings channel-stagger decoder check-decoder logic flow layout layout-plot blocks-plot macro-plot signoff core-run model margins crossings thd-sweep iref-sweep psrr-sources pytest test readme datasheet plot clean
 
 # ------------------------------------------------------------------------------
 # Filter at typical
@@ -62,11 +62,17 @@ flow:
 # ------------------------------------------------------------------------------
 # Needs a Python with the klayout module, $PYTHON_EXE where it is set
 BLOCKS   := core bias outmirror
+MAGIC_RC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# The blocks, then the macro around them and its LEF abstract, written by Magic
 layout:
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) biquad; do \
 	  $(KLAYOUT_PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
 	done
+	GDS=build/layout/biquad.gds CELL=biquad LEF=build/layout/biquad.lef \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/layout/lef.log 2>&1 \
+	  || { tail -20 build/layout/lef.log; exit 1; }
+	@grep -q '^END LIBRARY' build/layout/biquad.lef || { echo "layout: no LEF written"; exit 1; }
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/core.gds doc/layout_core.png
@@ -74,6 +80,10 @@ layout-plot: layout
 # The three blocks side by side at one scale
 blocks-plot: layout
 	$(KLAYOUT_PYTHON) doc/plot_blocks.py doc/layout_blocks.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+
+# The macro, and its pin table from the LEF into README and the datasheet
+macro-plot: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/biquad.gds doc/layout_macro.png 1000
 
 # ------------------------------------------------------------------------------
 # Sign-off and own tests
@@ -138,6 +148,7 @@ CROSSING_RUN ?= crossing run of $(shell date +%F)
 # Copies the table of the last whole run into README.md and the datasheet
 readme:
 	$(PYTHON) doc/readme_table.py $(RUN)/table.md README.md doc/datasheet.rst
+	$(PYTHON) doc/pin_table.py build/layout/biquad.lef README.md doc/datasheet.rst
 	$(PYTHON) doc/readme_table.py --name "channel results" $(CHANNEL_RUN)/table.md README.md doc/datasheet.rst
 
 datasheet: readme

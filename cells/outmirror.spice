@@ -44,12 +44,13 @@ xsrc   a     pcasc vdd   vdd  sky130_fd_pr__pfet_01v8 w=14  l=1    ad=4.06  as=4
 * The section's own supply error must sit in quadrature near half the current
 * that 50 fF at in draws, so that a source with 50 fF to vss or to vdd stays
 * 30 dB down. Out follows vdd through the next section's input, so admittance
-* from out to vss draws supply current into the output. About 7 fF (1.9 um
-* side) sets the quadrature part. An nfet of 9 to 23 uS over the corners
+* from out to vss draws supply current into the output. About 12 fF (2.5 um
+* side, set from the drawn macro's extraction, whose wire at out is about
+* 8 fF against the 20 fF estimate that it replaced) sets the quadrature part. An nfet of 9 to 23 uS over the corners
 * (14.8 uS at tt, margins bench, schematic), through 0.24 pF so that no DC
 * current flows, takes out the in-phase part that the sinks leave, and its
 * conductance grows from the slow to the fast corner as that part does.
-xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xtrim  out   vss   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xtrc   out   trim  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xtrr   trim  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=7    ad=0.12  as=0.12  pd=1.42   ps=1.42
 

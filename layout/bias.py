@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from devices import (BUS_GAP, BUS_H, KINDS, SD, TAP, box, build, hbar, interleave, label, mos, ring_strip,
-                     shapes, tap_ring, track, tracks, vbar, via1, via2)
+                     shapes, tap_ring, track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -55,6 +55,8 @@ WELL_MARGIN   = 0.3          # n-well past the n-tap ring
 RING_GAP      = 0.8          # devices to their n-well ring
 MARGIN        = 0.6          # everything to the substrate ring
 RISER_PITCH   = 1.0          # m3 risers at the left edge
+PORT_W        = 0.5          # port wires
+PORT_YS       = {"pcasc": 6.0, "ncasc": 8.0, "nbias": 20.0}   # port heights on the risers
 
 
 def stack(x, y):
@@ -136,7 +138,6 @@ def draw():
         if net == "nbias":
             diode(pair, i, "nbias")
     diode(nd, 1, "ncasc")
-    label("m1", "nbias", pair.segment("nbias")["x1"] + 0.2, nbias_y)
 
     vss_columns = []
     track_xs = {net: [x] for net, x in risers.items() if net in low_tracks}
@@ -198,7 +199,6 @@ def draw():
     ring_y2 = high_top + BUS_GAP + BUS_H + RING_GAP + TAP
     tap_ring("n", ring_x1, ring_y1, ring_x2, ring_y2)
     box("nwell", ring_x1 - WELL_MARGIN, ring_y1 - WELL_MARGIN, ring_x2 + WELL_MARGIN, ring_y2 + WELL_MARGIN)
-    label("m1", "vdd", ring_x2 - TAP / 2, (ring_y1 + ring_y2) / 2)
 
     track_xs = {net: [] for net in high_tracks}
     for device in (mirror, rp, pd, pcap):
@@ -207,8 +207,6 @@ def draw():
         track(y, track_xs[net] + [risers[net]])
         via2(risers[net], y)
         vbar("m3", risers[net], low_tracks[net], y, 0.4)
-    label("m2", "ncasc", track_xs["ncasc"][0], high_tracks["ncasc"])
-    label("m2", "pcasc", track_xs["pcasc"][0], high_tracks["pcasc"])
 
     # ------------------------------------------------------------------
     # ncasc and nbias bypass, rows of gate capacitors between p-tap strips
@@ -249,6 +247,26 @@ def draw():
         ring_strip("p", ox1, ox2, y)
     for device, i in vss_columns:
         device.strip(i, oy1 + TAP / 2)
+
+    # ------------------------------------------------------------------
+    # Ports: the bias lines on met4 at the left edge, vdd on met3 at the right
+    # ------------------------------------------------------------------
+    # Each line leaves its riser where the riser runs; met4 crosses the other
+    # risers, which are on met3.
+    spans = {net: [low_tracks[net], high_tracks[net]] for net in low_tracks}
+    for net, ys in cap_buses.items():
+        spans[net] = spans.get(net, []) + ys
+    for net, y in PORT_YS.items():
+        assert min(spans[net]) + 0.25 <= y <= max(spans[net]) - 0.25, f"the {net} port misses its riser"
+        via3(risers[net], y)
+        hbar("m4", ox1, risers[net], y, PORT_W)
+        label("m4", net, ox1 + 0.1, y)
+    vdd_x = ring_x2 - TAP / 2
+    vdd_y = (ring_y1 + ring_y2) / 2
+    via1(vdd_x, vdd_y, lower="v")
+    via2(vdd_x, vdd_y)
+    hbar("m3", vdd_x, ox2, vdd_y, PORT_W)
+    label("m3", "vdd", ox2 - 0.1, vdd_y)
 
 
 if __name__ == "__main__":

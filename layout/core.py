@@ -82,6 +82,9 @@ EDGE          = 2.4          # deep n-well edge to pocket devices
 CELL_PITCH    = 2.9          # driver cells
 STACK_GAP     = BUS_GAP + BUS_H + POLY_SPACE + ENDCAP + 0.05   # driver device under a gate pad
 SEL_GAP       = 0.9          # first-stage NMOS to PMOS, holds the sel pad
+PORT_W        = 0.5          # met3 port wires at the left edge
+PORT_PITCH    = 3.0          # between the vdd, a and nbias ports
+VDD_PORT_SHIFT = 0.4         # vdd's met3 pad left of the ring, 1.34 from CF's capm in Magic's rules
 
 # ------------------------------------------------------------------------------
 # Core device forms
@@ -185,8 +188,6 @@ def draw():
     tap_ring("p", 1.65, 1.65, pw - 1.65, ph - 1.65)
     ring_p = 1.855
     ring_n = 0.505
-    label("m1", "a", ring_p, ph / 2)
-    label("m1", "vdd", ring_n, ph / 2)
 
     # ------------------------------------------------------------------
     # C_a, each row against its own p-well ring side
@@ -389,7 +390,6 @@ def draw():
     mp = mos("p", mp_x, ph + 0.55, MP_W / MP_FINGERS, MP_L, mp_columns, mp_gates, bus="top")
     casc = mos("n", casc_x, sink_y, CASC_W / CASC_FINGERS, CASC_L, casc_columns, ["ncasc"] * CASC_FINGERS, bus="top")
     sink = mos("n", sink_x, sink_y, SINK_A_W / SINK_A_FINGERS, SINK_L, sink_columns, sink_gates, bus="top")
-    label("m1", "ncasc", casc.segment("ncasc")["x1"] + 0.2, casc.segment("ncasc")["yc"])
 
     # ------------------------------------------------------------------
     # Sink gate filters above the top row
@@ -403,7 +403,6 @@ def draw():
                     ["nbias_a", "nbias", "nbias_b"], ["vdd", "vdd"], bus="bottom")
     assert resistors.right + 0.3 < sink_x, "the filter resistors do not fit beside the cascode"
     hbar("m1", mp.centres[-1], resistors.segment("vdd")["x1"] + 0.1, mp_dummy["yc"], 0.36)
-    label("m1", "nbias", resistors.centres[1], resistors.y + FILTER_R_W / 2)
 
     filter_tracks = tracks(["nbias", "nbias_a", "nbias_b"], sink.segments[0]["yc"] + 0.6)
     filter_xs = {}
@@ -527,6 +526,30 @@ def draw():
         via1(x1 + 0.115, pad_y)
         vbar("m2", x1 + 0.115, oy1 - 0.2, pad_y, 0.26)
         label("m2", f"sel{k + 1}", x1 + 0.115, oy1 - 0.05)
+
+    # ------------------------------------------------------------------
+    # Ports at the left edge, on met3
+    # ------------------------------------------------------------------
+    # vdd leaves from the lower C_a row's via on the n-well ring, a from the
+    # CF bottom plate, nbias from its riser down the left edge, and ncasc from
+    # the cascode's gate bus above the third metal of the pocket.
+    vdd_y = ca_low.segment("vdd")["yc"]
+    vdd_x = ring_n - VDD_PORT_SHIFT
+    hbar("m2", vdd_x - 0.13, ring_n, vdd_y, 0.26)
+    via2(vdd_x, vdd_y)
+    hbar("m3", ox1, vdd_x, vdd_y, PORT_W)
+    a_y = vdd_y + PORT_PITCH
+    hbar("m3", ox1, cf_x, a_y, PORT_W)
+    nbias_port = vdd_y - PORT_PITCH
+    via2(nbias_x, nbias_port, lower="v")
+    hbar("m3", ox1, nbias_x, nbias_port, PORT_W)
+    casc_bus = casc.segment("ncasc")
+    ncasc_x = casc_bus["x1"] + 0.2
+    via1(ncasc_x, casc_bus["yc"], lower="h")
+    via2(ncasc_x, casc_bus["yc"])
+    hbar("m3", ox1, ncasc_x, casc_bus["yc"], PORT_W)
+    for net, y in (("vdd", vdd_y), ("a", a_y), ("nbias", nbias_port), ("ncasc", casc_bus["yc"])):
+        label("m3", net, ox1 + 0.1, y)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, hbar, label, mim, mos, paired_row, ring_strip,
-                     shapes, tap_ring, track, tracks, vbar, via1, via2, via3)
+                     shapes, TRACK, tap_ring, track, tracks, vbar, via1, via2, via3)
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -14,7 +14,7 @@ from devices import (BUS_GAP, BUS_H, KINDS, TAP, box, build, hbar, label, mim, m
 # each takes the same model bin. Each has one finger more than its twin, so the
 # output carries 13/12 of MP's signal current.
 
-TRIM_SIDE     = 1.9          # xtrim, capm side, retuned after extraction
+TRIM_SIDE     = 2.5          # xtrim, capm side, retuned after extraction
 TRIM_CAP_SIDE = 11           # xtrc, capm side
 TRIM_RES_W    = 0.42         # xtrr
 TRIM_RES_L    = 7
@@ -57,6 +57,8 @@ TRIM_CLEAR    = 1.4          # capm to the out pad on met3, 1.34 in Magic's rule
 MIM_GAP       = 1.7          # capm to capm of xtrim and xtrc, 1.64 in Magic's rules
 PLATE_VIA     = 0.3          # trim via2 centre to xtrc's capm, 0.2 in Magic's rules
 TRIM_RES_GAP  = 0.5          # xrc gate bus to xtrr diffusion
+PORT_W        = 0.3          # met2 port wires
+PORT_INSET    = 0.5          # port via from the end of its gate bus
 
 
 def draw():
@@ -83,7 +85,6 @@ def draw():
     resistor = mos("n", sink.right + GAP, filter_bus["yc"] - 0.21, FILTER_R_W, FILTER_R_L,
                    ["nbias_c", "nbias"], ["vdd"], bus="top")
     hbar("m1", filter_bus["x2"] - 0.2, resistor.centres[0], filter_bus["yc"], 0.36)
-    label("m1", "nbias", resistor.centres[1], resistor.y + FILTER_R_W / 2)
 
     # Each row has a tap strip above it and one below, or the ring below.
     strips = []
@@ -130,7 +131,6 @@ def draw():
     ring_y2 = copy.top + BUS_GAP + BUS_H + RING_GAP + TAP
     tap_ring("n", ring_x1, ring_y1, ring_x2, ring_y2)
     box("nwell", ring_x1 - WELL_MARGIN, ring_y1 - WELL_MARGIN, ring_x2 + WELL_MARGIN, ring_y2 + WELL_MARGIN)
-    label("m1", "vdd", ring_x1 + TAP / 2, (ring_y1 + ring_y2) / 2)
 
     # xrc gate up to the ring
     vbar("m1", gate_x, gate["yc"], ring_y1 + TAP / 2, 0.3)
@@ -145,8 +145,6 @@ def draw():
 
     a_bus = copy.segment("a")
     pcasc_bus = casc.segment("pcasc")
-    label("m1", "a", a_bus["x1"] + 0.2, a_bus["yc"])
-    label("m1", "pcasc", pcasc_bus["x1"] + 0.2, pcasc_bus["yc"])
 
     # xsrc sources on the ring, gate onto the cascode's bus, drain over to a
     src_bus = src.segment("pcasc")
@@ -168,7 +166,6 @@ def draw():
     track(copy_tracks["out"], out_xs)
     track(sink_tracks["out"], sink_out + [out_x])
     vbar("m2", out_x, sink_tracks["out"], copy_tracks["out"], 0.3)
-    label("m2", "out", out_x, (sink_tracks["out"] + ring_y1) / 2)
 
     # ------------------------------------------------------------------
     # Balance trims under the out corner
@@ -222,6 +219,28 @@ def draw():
     vss_xs = [sink.centres[i] for i, net in enumerate(sink.columns) if net == "vss"]
     via1(ox2 - TAP / 2, sink_tracks["vss"], lower="v")
     track(sink_tracks["vss"], vss_xs + [ox2 - TAP / 2])
+
+    # ------------------------------------------------------------------
+    # Ports on met2: a, vdd and pcasc at the top edge, nbias at the bottom,
+    # out at the right
+    # ------------------------------------------------------------------
+    # a and pcasc rise from their gate buses and vdd from the n-tap ring
+    # between them; nbias drops from xrc's column past the trims' left side,
+    # and out runs on along the sink's out track.
+    tops = [("a", a_bus["x1"] + PORT_INSET, a_bus["yc"]),
+            ("vdd", (a_bus["x2"] + src_bus["x1"]) / 2, ring_y2 - TAP / 2),
+            ("pcasc", pcasc_bus["x2"] - PORT_INSET, pcasc_bus["yc"])]
+    for net, x, y in tops:
+        via1(x, y, lower="h", upper="v")
+        vbar("m2", x, y, oy2, PORT_W)
+        label("m2", net, x, oy2 - 0.1)
+    nbias_x = resistor.centres[1]
+    nbias_y = resistor.y + FILTER_R_W / 2
+    via1(nbias_x, nbias_y, lower="v", upper="v")
+    vbar("m2", nbias_x, oy1, nbias_y, PORT_W)
+    label("m2", "nbias", nbias_x, oy1 + 0.1)
+    hbar("m2", out_x, ox2, sink_tracks["out"], TRACK)
+    label("m2", "out", ox2 - 0.1, sink_tracks["out"])
 
 
 if __name__ == "__main__":

@@ -263,9 +263,10 @@ def fixture_deck(header: str, netlist: str, title: str, includes: list[Path],
 
 
 def filter_deck(header: str, netlist: str) -> str:
+    """The section from signoff's netlist alone, which holds the macro's
+    extraction once biquad is in the bench's cell list."""
     return fixture_deck(header, netlist, "model filter runs",
-                        [CELLS / "biquad.spice", ROOT / "benches" / "fixture.spice"],
-                        "fixture", "filter")
+                        [ROOT / "benches" / "fixture.spice"], "fixture", "filter")
 
 
 # ------------------------------------------------------------------------------

@@ -31,8 +31,9 @@ PREFIX = "channel"
 
 
 def channel_deck(header: str, netlist: str) -> str:
-    includes = [bench.CELLS / "biquad.spice", CHANNEL_CELL,
-                bench.ROOT / "benches" / "channel" / "fixture.spice"]
+    # the sections come from signoff's netlist alone, which holds the macro's
+    # extraction once biquad is in the bench's cell list
+    includes = [CHANNEL_CELL, bench.ROOT / "benches" / "channel" / "fixture.spice"]
     return bench.fixture_deck(header, netlist, "channel model runs", includes,
                               "channel_fixture", PREFIX)
 

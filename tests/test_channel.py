@@ -278,6 +278,7 @@ def test_channel_deck():
     assert "xfix    in     out    load vdd vdd_ip 0 channel_fixture\n" in deck
     assert f".include {ROOT / 'cells' / 'channel.spice'}\n" in deck
     assert f".include {ROOT / 'benches' / 'channel' / 'fixture.spice'}\n" in deck
+    assert "biquad.spice" not in deck, "the sections come from signoff's netlist, the macro's extraction"
     assert "wrdata channel0_ac magnitude" in deck
     assert "wrdata channel5_ac magnitude" in deck
     assert deck.count("noise v(sense) iin dec 100 1e+07 1e+09") == 1
@@ -289,6 +290,8 @@ def test_filter_deck_keeps_its_fixture():
     deck = bench.filter_deck("/corner/header.spice", "/corner/cells.spice")
     assert "xfix    in     out    load vdd vdd_ip 0 fixture\n" in deck
     assert "vsupply vdd    0      {vdd}\n" in deck
+    assert ".include /corner/cells.spice\n" in deck
+    assert "biquad.spice" not in deck, "the section comes from signoff's netlist, the macro's extraction"
     assert "wrdata filter0_noise onoise_spectrum" in deck
 
 
