@@ -153,18 +153,18 @@ readme:
 
 datasheet: readme
 	$(PYTHON) doc/corner_table.py $(RUN) "$(RUN_NAME)" doc/f0_corners.rst doc/f0_corners.png
-	$(PYTHON) doc/plot_response.py $(RUN)/ac/tt "Bandpass response at tt, extracted core, $(RUN_NAME)" doc/response_tt.png
-	$(PYTHON) doc/plot_noise.py $(RUN)/model/tt/noise_density.csv "Output noise at code 0, tt, extracted core, $(RUN_NAME)" doc/noise_tt.png
+	$(PYTHON) doc/plot_response.py $(RUN)/ac/tt "Bandpass response at tt, extracted macro, $(RUN_NAME)" doc/response_tt.png
+	$(PYTHON) doc/plot_noise.py $(RUN)/model/tt/noise_density.csv "Output noise at code 0, tt, extracted macro, $(RUN_NAME)" doc/noise_tt.png
 	$(PYTHON) doc/model_table.py $(RUN) "$(RUN_NAME)" doc/model_table.rst
 	$(PYTHON) doc/crossing_summary.py build/crossings "$(CROSSING_RUN)" doc/crossing_summary.rst
 	$(PYTHON) doc/channel_table.py $(CHANNEL_RUN) "$(RUN_NAME)" doc/channel_bands.rst
-	$(PYTHON) doc/plot_response.py $(CHANNEL_RUN)/ac/tt "Channel response at tt, extracted blocks, $(RUN_NAME)" doc/channel_response_tt.png
-	$(PYTHON) doc/plot_noise.py $(CHANNEL_RUN)/model/tt/noise_density.csv "Channel output noise at code 0, tt, extracted blocks, $(RUN_NAME)" doc/channel_noise_tt.png
+	$(PYTHON) doc/plot_response.py $(CHANNEL_RUN)/ac/tt "Channel response at tt, extracted macro, $(RUN_NAME)" doc/channel_response_tt.png
+	$(PYTHON) doc/plot_noise.py $(CHANNEL_RUN)/model/tt/noise_density.csv "Channel output noise at code 0, tt, extracted macro, $(RUN_NAME)" doc/channel_noise_tt.png
 	$(PYTHON) doc/model_table.py --channel $(CHANNEL_RUN) "$(RUN_NAME)" doc/channel_model_table.rst
 
 # Response of codes 0 to 5 at typical from a run of the ac bench alone
 plot: filter
-	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, extracted core" doc/response_tt.png
+	$(PYTHON) doc/plot_response.py $(dir $(AC_LOG)) "Bandpass response at tt, extracted macro" doc/response_tt.png
 
 clean:
 	rm -rf build

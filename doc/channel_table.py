@@ -46,7 +46,7 @@ def write_rst(corners: dict, run_name: str, output: Path) -> None:
              ""]
     for column, (quantity, _, _) in enumerate(COLUMNS):
         lines += [f"The table below gives the channel's {quantity} of every code at every "
-                  f"corner of the {run_name}, with the blocks' extracted layouts.", ""]
+                  f"corner of the {run_name}, on the section's extracted macro.", ""]
         lines += table_lines(corners, column)
         lines.append("")
     output.write_text("\n".join(lines))

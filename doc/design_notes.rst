@@ -681,3 +681,107 @@ sweeps on copies of the channel's psrr deck, which are not kept.
    left only the last corner's folder, and the others' logs were gone. Runs
    of one bench at several corners now go into one call (--corner with a
    list), or into separate worktrees or --out folders.
+
+11. The section as one macro
+----------------------------
+
+layout/biquad.py places the drawn bias block (mirrored), output mirror and
+core, and the kit's cells of cells/decoder.spice in a row under the core,
+and joins them by straight wires. Figures in this section come from
+`signoff run signoff/macro.toml --only drc,lvs,lef`, from `signoff sim`
+runs of single benches of signoff/biquad.toml and signoff/channel.toml on
+2026-12-25 on the extracted macro (named with their corner and the trim in
+the layout), and from the whole run of 2026-12-25 with the macro listed.
+
+11.1 Ports inside the blocks
+   The blocks labelled their nets where they lay: nbias on a resistor's
+   column in the middle of the output mirror and the core, ncasc on the
+   core's cascode gate bus, out on a track inside the output mirror. A wire
+   from the macro would have had to drop through the blocks' third and
+   fourth metal. Each block script now brings its ports to its own edge and
+   labels them there: the core on met3 at its left edge (vdd, a from CF's
+   bottom plate, nbias, ncasc), the bias block on met4 from its met3 risers
+   and vdd on met3, the output mirror on met2 at its top (a, vdd, pcasc),
+   bottom (nbias) and right (out). The macro then only extends them. Each
+   block kept DRC and LVS clean in its own configuration.
+
+11.2 vdd port of the core next to CF
+   The core's vdd port first rose from the n-well ring at x = 0.505 um, so
+   its via's met3 pad ended 1.25 um from CF's capm. Magic's full rules ask
+   1.34 um from capm to unrelated met3 (capm.11), and the KLayout deck did
+   not flag it. The via moved 0.4 um to the left on a met2 stub.
+
+11.3 Corners of the macro's ring
+   The substrate ring was first four tap strips, each with its met1 inset
+   by 0.06 um, which left 0.12 um gaps of met1 at the corners, flagged by
+   both decks (m1.2). The ring's met1 is now one piece.
+
+11.4 Decoder from kit cells
+   The decoder is the six cells of cells/decoder.spice placed by the script,
+   each under the core's sel port that it drives, so that its output rises
+   on met2 straight into the port; a cell whose output pin is on its right
+   is mirrored (and3b_1). Tap cells stand at both ends and in the wide gaps.
+   Each pin is reached by an mcon and a via1 at a point chosen from the
+   kit's LEF (a table in the script), so that the met2 risers of one cell
+   keep 0.14 um apart and their met1 clears the rails; and3b_1's B pin lies
+   against the supply rail, so its via sits 0.3 um below its mcon. The
+   first drawn row passed both DRC decks, and LVS of the macro matched 134
+   devices. The stock
+   flow's routed block was not used: its netlist has buffers on the ports,
+   fill, taps and a power grid that the Yosys netlist lacks, so LVS, `make
+   check-decoder` and the code6 fault would all have had to move to it.
+
+11.5 LEF pins
+   `lef write` after `port makeall` gave the vss pin as one piece of the
+   met4 strap between two via stacks (3.7 um of 198.7 um), because Magic
+   takes the paint under the label. Pin-purpose boxes over the whole strap
+   and over each signal wire's last micrometre at the edge now set the
+   pins; a signal pin is written as its whole met2 wire.
+
+11.6 Wire loads and the output trim
+   Against the blocks' own extractions, the macro's adds about 11 fF at in,
+   8 fF at out and 28 fF at iref, where the top level had estimated 10,
+   20 and 40 fF. The estimates are gone from cells/biquad.spice, because
+   LVS of the macro refuses ideal capacitors. With 12 fF less at out, the
+   psrr bench with the 1.9 um trim read 30.76 dB at ff_cold with 50 fF to
+   vss (34.35 dB to vdd), against 32.35 dB worst before (`signoff sim`,
+   five corners). One attempt, a sweep of the trim's side, read at the
+   worse of ff_cold to vss and ss_cold to vdd: 31.88 dB at 2.4 um (ff_cold,
+   vss), 31.40 dB at 2.8 um and 30.04 dB at 3.2 um (both ss_cold, vdd). The
+   two cross near 2.5 um, which is now drawn: 32.16 dB at worst (ff_cold,
+   vss) and 32.44 dB at ss_cold to vdd, and 31.57 dB over the ten mismatch
+   samples (whole run). The channel's balance capacitor was left at 3.5 um:
+   its row reads 31.07 dB at ss_cold against 31.06 dB before.
+
+11.7 Time on the macro's netlist
+   The channel's ac bench at tt took 37.8 s with the blocks listed and
+   37.5 s with the macro, run side by side on one thread each (`signoff
+   sim`, 2026-12-25): the macro's flat netlist, 414 transistors and 401
+   capacitors, replaces the blocks' netlists and the decoder's kit
+   subcircuits at about the same size. The whole run (`make test`, every
+   configuration and the pytest tests) took 22.8 min on 8 cores, with
+   other work on the machine; the section's rows took 565 s and its faults
+   341 s, the channel's 357 s and 34 s.
+
+11.8 What the benches simulate
+   In the whole run, 126 run folders of the section's, the channel's and
+   the macro's configurations hold a netlist (cells.spice) whose biquad is
+   the one that Magic extracted from the macro, none of their decks defines
+   biquad itself, and the model benches' own decks include only signoff's
+   netlist, the fixture and cells/channel.spice. The other two folders
+   (logic, flow) hold no analog cell. `signoff sim` of a channel bench no
+   longer prints "Schematic of decoder". The four planted faults of the
+   section were caught through the macro: output_dc read -325 uA
+   (cancel_sink_double), f0_top 65.5 MHz (bias_reference_width), the step
+   bench printed no settling at three corners (undamped_core) and the
+   logic bench 8 failures (code6).
+
+11.9 Crossings on the macro
+   The section's crossing run and the channel's of 2026-12-25 on the macro
+   met every binding row that they feed. The least one-section supply
+   rejection is 31.02 dB at sf_cold (30.80 dB on the blocks), the channel's
+   30.99 dB at sf_cold (31.02 dB), and the channel's peak gain 1.27 dB from
+   0 dB. The section's band change, which no row of the section judges,
+   settled in 90.2 ns at sf_hot against 72 ns at worst on the blocks; it
+   stays within the 100 ns of the datasheet, and the channel's row, which
+   judges it at its corners, reads 74.3 ns at worst.

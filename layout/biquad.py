@@ -41,6 +41,8 @@ VDD_W         = 1.5          # met4 vdd risers
 GND_W         = 2.0          # met1 vss straps from the blocks' rings to the macro's ring
 PIN_PITCH     = 0.8          # code pins at the bottom edge, and the place kept for pd
 STACK_PITCH   = 4.0          # vias from the vss strap down to the ring
+PIN_LENGTH    = 1.0          # pin box of a signal wire at the edge
+PIN_PURPOSE   = 16           # GDS purpose of pin boxes, which Magic reads as ports
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_LEF = KIT_GDS.parent.parent / "lef/sky130_fd_sc_hd.lef"
@@ -149,6 +151,10 @@ def wire(layer, points, width):
         box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
+pins = []                    # (net, layer, x, y) of every pin label
+pin_boxes = []               # (layer, x1, y1, x2, y2) of every pin box
+
+
 def pin(layer, net, x1, y1, x2, y2):
     """A pin: its metal, a pin-purpose box over it and its label, at the edge."""
     box(layer, x1, y1, x2, y2)
@@ -156,12 +162,6 @@ def pin(layer, net, x1, y1, x2, y2):
     x, y = (x1 + x2) / 2, (y1 + y2) / 2
     label(layer, net, x, y)
     pins.append((net, layer, x, y))
-
-
-pins = []
-pin_boxes = []
-PIN_PURPOSE = 16
-PIN_LENGTH = 1.0             # pin box of a signal at the edge
 
 
 # ------------------------------------------------------------------------------
@@ -244,6 +244,8 @@ def draw(layout, top, ports):
     right = -1e9
     for cell_name, pins_of in sorted(decoder_instances(), key=lambda item: port["core", next(
             net for pin_name, net in item[1].items() if pin_name in OUTPUTS)][1]):
+        if cell_name not in ACCESS:
+            raise SystemExit(f"biquad.py: no pin access for {cell_name}; add it to ACCESS")
         out_pin = next(name for name in pins_of if name in OUTPUTS)
         sel_x = port["core", pins_of[out_pin]][1]
         w = lef_width(cell_name)
@@ -366,7 +368,6 @@ def draw(layout, top, ports):
     # ------------------------------------------------------------------
     # iref: the top pin, down channel 1, under the output mirror, up channel 2
     # ------------------------------------------------------------------
-    _, bx, by = port["bias", "nbias"]
     vbar("m2", x_iref, IREF_Y, height, WIRE)
     pin("m2", "iref", x_iref - WIRE / 2, height - PIN_LENGTH, x_iref + WIRE / 2, height)
     via2(x_iref, IREF_Y, lower="v")
