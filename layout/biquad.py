@@ -151,6 +151,16 @@ def wire(layer, points, width):
         box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
+def route(points):
+    """A signal path through the given points: met2 where it runs up or down,
+    met3 where it runs across, and a via2 at every bend."""
+    for start, end in zip(points, points[1:]):
+        vertical = start[0] == end[0]
+        wire("m2" if vertical else "m3", [start, end], WIRE if vertical else BUS_W)
+    for x, y in points[1:-1]:
+        via2(x, y, lower="v")
+
+
 pins = []                    # (net, layer, x, y) of every pin label
 pin_boxes = []               # (layer, x1, y1, x2, y2) of every pin box
 
@@ -329,23 +339,13 @@ def draw(layout, top, ports):
     om_top = om_box.top
     y_pcasc, y_in, y_vdd = om_top + 1.2, om_top + 2.0, om_top + 2.8
     _, px, py = port["outmirror", "pcasc"]
-    wire("m2", [(x_pcasc, port["bias", "pcasc"][2]), (x_pcasc, y_pcasc)], WIRE)
-    via2(x_pcasc, y_pcasc, lower="v")
-    wire("m3", [(x_pcasc, y_pcasc), (px, y_pcasc)], BUS_W)
-    wire("m2", [(px, py), (px, y_pcasc)], WIRE)
-    via2(px, y_pcasc, lower="v")
+    route([(x_pcasc, port["bias", "pcasc"][2]), (x_pcasc, y_pcasc), (px, y_pcasc), (px, py)])
 
     ch2 = om_box.right
     x_out, x_iref2, x_in, x_vdd = ch2 + 1.0, ch2 + 2.0, ch2 + 3.0, ch2 + 4.6
     _, ax, ay = port["outmirror", "a"]
-    wire("m2", [(ax, ay), (ax, y_in)], WIRE)
-    via2(ax, y_in, lower="v")
-    wire("m3", [(ax, y_in), (x_in, y_in)], BUS_W)
-    via2(x_in, y_in, lower="v")
     _, cx, cy = port["core", "a"]
-    wire("m3", [(cx, cy), (x_in, cy)], BUS_W)
-    via2(x_in, cy, lower="v")
-    wire("m2", [(x_in, cy), (x_in, y_in)], WIRE)
+    route([(ax, ay), (ax, y_in), (x_in, y_in), (x_in, cy), (cx, cy)])
     in_x = ax + 3.0
     via2(in_x, y_in, lower="v")
     vbar("m2", in_x, y_in, height, WIRE)
@@ -361,9 +361,7 @@ def draw(layout, top, ports):
     # ------------------------------------------------------------------
     _, nx, ny = port["core", "ncasc"]
     assert ny > y_vdd + 0.8, "ncasc crosses the wires above the output mirror"
-    wire("m2", [(x_ncasc, port["bias", "ncasc"][2]), (x_ncasc, ny)], WIRE)
-    via2(x_ncasc, ny, lower="v")
-    wire("m3", [(x_ncasc, ny), (nx, ny)], BUS_W)
+    route([(x_ncasc, port["bias", "ncasc"][2]), (x_ncasc, ny), (nx, ny)])
 
     # ------------------------------------------------------------------
     # iref: the top pin, down channel 1, under the output mirror, up channel 2
@@ -372,14 +370,10 @@ def draw(layout, top, ports):
     pin("m2", "iref", x_iref - WIRE / 2, height - PIN_LENGTH, x_iref + WIRE / 2, height)
     via2(x_iref, IREF_Y, lower="v")
     _, mx, my = port["outmirror", "nbias"]
-    wire("m2", [(mx, my), (mx, IREF_Y)], WIRE)
+    route([(mx, my), (mx, IREF_Y)])
     via2(mx, IREF_Y, lower="v")
-    wire("m3", [(x_iref, IREF_Y), (x_iref2, IREF_Y)], BUS_W)
-    via2(x_iref2, IREF_Y, lower="v")
     _, cx, cy = port["core", "nbias"]
-    wire("m2", [(x_iref2, IREF_Y), (x_iref2, cy)], WIRE)
-    via2(x_iref2, cy, lower="v")
-    wire("m3", [(x_iref2, cy), (cx, cy)], BUS_W)
+    route([(x_iref, IREF_Y), (x_iref2, IREF_Y), (x_iref2, cy), (cx, cy)])
 
     # ------------------------------------------------------------------
     # out: down channel 2 to the bottom edge
