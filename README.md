@@ -266,7 +266,7 @@ The repository holds the files below.
 | model/                    | Python model of the section and the channel, and their command benches |
 | benches/                  | ngspice decks, one for each figure family, the channel's in benches/channel/, and the crossing corners |
 | layout/                   | core, bias and output mirror layouts, drawn with klayout.db from the shared forms in devices.py, the macro around them (biquad.py) and its LEF writer (lef.tcl) |
-| signoff/                  | sign-off configuration, limits and open items          |
+| signoff/                  | sign-off configurations, limits and open items; parts/cells.toml holds the cells that the section and the channel share |
 | tests/                    | own tests, their inputs (tests/cases) and patches of deliberate test bugs |
 | doc/                      | datasheet, design review, design notes, records and their scripts |
 
