@@ -530,9 +530,11 @@ def draw():
     # ------------------------------------------------------------------
     # Ports at the left edge, on met3
     # ------------------------------------------------------------------
-    # vdd leaves from the lower C_a row's via on the n-well ring, a from the
-    # CF bottom plate, nbias from its riser down the left edge, and ncasc from
-    # the cascode's gate bus above the third metal of the pocket.
+    # vdd leaves from the lower C_a row's via on the n-well ring, on a met2
+    # stub to the left that keeps its via's met3 1.34 um from CF's capm; a
+    # leaves from the CF bottom plate, nbias from its riser down the left
+    # edge, and ncasc from the cascode's gate bus above the third metal of
+    # the pocket.
     vdd_y = ca_low.segment("vdd")["yc"]
     vdd_x = ring_n - VDD_PORT_SHIFT
     hbar("m2", vdd_x - 0.13, ring_n, vdd_y, 0.26)

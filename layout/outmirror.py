@@ -225,8 +225,8 @@ def draw():
     # out at the right
     # ------------------------------------------------------------------
     # a and pcasc rise from their gate buses and vdd from the n-tap ring
-    # between them; nbias drops from xrc's column past the trims' left side,
-    # and out runs on along the sink's out track.
+    # between them; nbias drops on met2 from xrc's column, under the trims'
+    # met3, to the bottom edge, and out runs on along the sink's out track.
     tops = [("a", a_bus["x1"] + PORT_INSET, a_bus["yc"]),
             ("vdd", (a_bus["x2"] + src_bus["x1"]) / 2, ring_y2 - TAP / 2),
             ("pcasc", pcasc_bus["x2"] - PORT_INSET, pcasc_bus["yc"])]
