@@ -276,9 +276,8 @@ signoff/pending lists every row that is not met, with its measured figure
 and cause. Every part of the specification is built, and every analog block
 is drawn, and the section is one drawn macro with its LEF. One section
 driven by a current source with 50 fF to vss or to vdd (the project row
-supply_rejection_alone) keeps 30 dB of supply rejection at every corner of
-CI, with its output trim set again from the macro's extraction (design
-notes, sections 9 and 11). The
-stretch rows q_low and supply_rejection_ip are missed, each after three or
-more recorded attempts. Every row of the fourth-order channel
-(signoff/channel.toml) is met.
+supply_rejection_alone) keeps 30 dB of supply rejection at f0 at every
+corner of CI, with its output trim set again from the macro's extraction
+(design notes, sections 9 and 11). The stretch rows q_low and
+supply_rejection_ip are missed, each after three or more recorded attempts.
+Every row of the fourth-order channel (signoff/channel.toml) is met.
