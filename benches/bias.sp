@@ -52,6 +52,9 @@ xcp     oc     a      vdd    vdd    sky130_fd_pr__pfet_01v8 w=120  l=1    nf=12 
 xcc     out    pcasc  oc     vdd    sky130_fd_pr__pfet_01v8 w=100  l=0.15       ad=29   as=29   pd=200.58 ps=200.58
 eout    out    0      a      0      1
 
+* Saved vectors
+.save v(vdd) v(nbias) v(ncasc) v(pcasc) v(a) v(b) v(bs) v(oc) v(out)
+
 .control
 set num_threads=1
 op

@@ -54,6 +54,9 @@ vout    out    0      dc {va_hold}
 rha     holda  a      {r_hold}
 rhb     holdb  b      {r_hold}
 
+* Saved vectors
+.save v(a) v(b) i(va) i(vb) i(vout)
+
 .control
 set num_threads=1
 

@@ -14,6 +14,11 @@ vip     vdd    vdd_ip 0
 xfix    in     out    load vdd vdd_ip 0 fixture
 vout    out    load   0
 
+* Saved vectors
+* The margins are read from the devices after each op, which needs no saved
+* vector, so the plot keeps the supply alone.
+.save v(vdd)
+
 .control
 set num_threads=1
 

@@ -45,6 +45,9 @@ xout    a_block out    nbias  pcasc  vdd_block 0 outmirror
 eout    out_hold 0    a      0      1
 vout    out_hold out  0
 
+* Saved vectors
+.save v(vdd) v(a) v(b) v(pcasc) i(vblock) i(vsrc) i(vmp)
+
 .control
 set num_threads=1
 op

@@ -30,6 +30,9 @@ cs_vdd     in_alone vdd    1e-18
 * out_extra, for the balance's tolerance
 cout_extra out_alone 0     {out_extra + 1e-18}
 
+* Saved vectors
+.save i(vout) i(vout_alone)
+
 .control
 set num_threads=1
 setplot const

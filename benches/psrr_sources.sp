@@ -35,6 +35,9 @@ rsource2    source_pin2 source2 1k
 rsource1    source_pin1 source1 1k
 rsource0    source_pin0 source0 1k
 
+* Saved vectors
+.save i(vout_alone) i(vout_quiet)
+
 .control
 set num_threads=1
 

@@ -13,6 +13,9 @@ vip     vdd    vdd_ip 0
 xfix    in     out    load vdd vdd_ip 0 fixture ramp=1
 vout    out    load   0
 
+* Saved vectors
+.save v(vdd) i(vip)
+
 .control
 set num_threads=1
 tran 2n 6u 0 2n

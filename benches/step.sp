@@ -14,6 +14,9 @@ xfix    in     out    load vdd vdd_ip 0 fixture next={next} at=20n
 vout    out    load   0
 iin     0      in     pwl(0 0 10n 0 10.2n {amplitude})
 
+* Saved vectors
+.save i(vout)
+
 .control
 set num_threads=1
 

@@ -14,6 +14,9 @@ xfix    in     out    load vdd vdd_ip 0 fixture
 vout    out    load   0
 iin     0      in     dc 0 ac 1 sin(0 {amplitude} {fsig})
 
+* Saved vectors
+.save i(vout)
+
 .control
 set num_threads=1
 set fourgridsize=1024

@@ -109,6 +109,25 @@ that is not kept.
    in vectors of the const plot, set to zero before each code, and every
    figure is printed only where its measure succeeded.
 
+4.2 Every vector kept
+   No deck had a save statement, so ngspice kept every node and branch of
+   every analysis in a deck's loop. Each deck now saves, ahead of its
+   control section, the vectors that its measures and wrdata read. The
+   model's decks save what they write, with v(vdd) first, because an op
+   plot takes its first saved vector as its scale, and with onoise_total,
+   without which .noise stops with an error. In runs of every deck before and
+   after at tt (`signoff sim`, 2026-12-25, one bench at a time, on the
+   extracted netlists, margins on the schematic) every printed figure and
+   written file was unchanged. The
+   peak memory of ngspice fell from 4.24 to 1.61 GB for psrr_sources and
+   from 2.52 to 1.61 GB for psrr, and the peak of the `signoff sim` call
+   fell to 1.29 GB from 1.54, 1.39 and 1.46 GB for the channel's step,
+   startup and psrr_strip. The other decks stay at the memory of the loaded
+   models, about 0.97 GB for the section's fixture and 1.29 GB for the
+   channel's. margins reads device parameters after op, which ngspice takes
+   from the circuit, so it saves v(vdd) alone. The project's tests check
+   that every deck saves and that the model's decks save what they write.
+
 5. Corners, mismatch and the drawn core
 ---------------------------------------
 

@@ -174,6 +174,11 @@ vb      holdb  0      dc 1.2 ac 0
 vout    out    0      dc 0.5 ac 0
 rha     holda  a      1e12
 rhb     holdb  b      1e12
+
+* Saved vectors
+* v(vdd) is listed first because an op plot takes its first saved vector as
+* the scale, which wrdata writes as the first column.
+.save v(vdd) v(a) v(b) v(nbias) i(va) i(vb) i(vout)
 """
 
 
@@ -234,6 +239,12 @@ iin     0      in     dc 0 ac 1
 
 * output current as a voltage for .noise, 1 V per A
 hsense  sense  0      vout 1
+
+* Saved vectors
+* v(vdd) is listed first because an op plot takes its first saved vector as
+* the scale, which wrdata writes as the first column. onoise_total is not read,
+* but .noise stops with an error when no integrated noise vector is saved.
+.save v(vdd) i(vout) onoise_spectrum onoise_total
 """
 
 

@@ -283,6 +283,7 @@ def test_channel_deck():
     assert "wrdata channel5_ac magnitude" in deck
     assert deck.count("noise v(sense) iin dec 100 1e+07 1e+09") == 1
     assert "wrdata channel0_noise onoise_spectrum" in deck
+    assert ".save v(vdd) i(vout) onoise_spectrum onoise_total\n" in deck
     assert "klu" not in deck.lower()
 
 
@@ -293,6 +294,7 @@ def test_filter_deck_keeps_its_fixture():
     assert ".include /corner/cells.spice\n" in deck
     assert "biquad.spice" not in deck, "the section comes from signoff's netlist, the macro's extraction"
     assert "wrdata filter0_noise onoise_spectrum" in deck
+    assert ".save v(vdd) i(vout) onoise_spectrum onoise_total\n" in deck
 
 
 def test_gm_over_i_and_sinks_of_the_iref_steps():

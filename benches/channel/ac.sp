@@ -15,6 +15,9 @@ xfix    in     out    load vdd vdd_ip 0 channel_fixture
 vout    out    load   0
 iin     0      in     dc 0 ac 1
 
+* Saved vectors
+.save i(vout)
+
 .control
 set num_threads=1
 

@@ -18,6 +18,9 @@ iin     0      in     dc 0 ac 0
 cs_vss  in     0      1e-18
 cs_vdd  in     vdd    1e-18
 
+* Saved vectors
+.save i(vout)
+
 .control
 set num_threads=1
 setplot const

@@ -44,6 +44,9 @@ xfix    in     out    load vdd vdd_ip 0 stagger
 vout    out    load   0
 iin     0      in     dc 0 ac 1
 
+* Saved vectors
+.save i(vout)
+
 .control
 set num_threads=1
 echo "code  f0/MHz  gain/dB  bandwidth/MHz  (second section one code lower)"

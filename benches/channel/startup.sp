@@ -14,6 +14,9 @@ vip     vdd    vdd_ip 0
 xfix    in     out    load vdd vdd_ip 0 channel_fixture ramp=1
 vout    out    load   0
 
+* Saved vectors
+.save i(vip) v(vdd)
+
 .control
 set num_threads=1
 * The channel settles within about 0.8 us of the ramp's end, so the idle
